@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------------------
+* bias.sp    Mirror bias block bench with one pair half
+* ------------------------------------------------------------------------------
+*
+* Every figure comes from the end of a transient. vdd ramps in 1 us; the
+* idle figures are averaged over 4.8 to 5 us. At 5 us a 10 uA step into
+* vg kicks the replica loop; a loop short of phase margin would overshoot.
+
+.param code=0
+.options reltol=1e-4
+
+* band code, unused by this block
+Vcode nc 0 {code}
+Rcode nc 0 1meg
+
+* supply ramp and reference
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Vib vdd vddb 0
+Iref vdd iref 50u
+Rref vdd iref 1meg
+
+* device under test
+Xbias iref vg vcas vbf vddb 0 kazbandi_bias
+
+* pair half copy
+XRG vg g1 0 sky130_fd_pr__res_high_po_0p35 l=19.1
+XM1 x1 g1 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+XM3 d1 vcas x1 x1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+Vpair vdd d1 0
+
+* one 24-unit follower sink
+Vsink vdd dsk 0.75
+XMS dsk vbf 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+
+* loop kick
+Ikick 0 vg pwl(0 0 5u 0 5.001u 10u)
+
+.control
+set num_threads=1
+save i(vpair) i(vsink) i(vib) v(vg) v(vcas) v(x1)
+tran 1n 6u 0 5n
+
+* idle values
+meas tran ip avg i(vpair) from=4.8u to=5u
+meas tran isk avg i(vsink) from=4.8u to=5u
+meas tran vgf avg v(vg) from=4.8u to=5u
+meas tran vcf avg v(vcas) from=4.8u to=5u
+meas tran vxf avg v(x1) from=4.8u to=5u
+meas tran ib avg i(vib) from=4.8u to=5u
+
+* settling after the ramp
+let err = abs(i(vpair)/ip - 1)
+meas tran tlast when err=0.01 cross=last to=5u
+
+* kick response
+meas tran vkmax max v(vg) from=5u to=6u
+meas tran vkfin avg v(vg) from=5.8u to=6u
+
+let i_pair_ma = ip*1000
+let i_sink_ma = isk*1000
+let vg_v = vgf
+let vcas_v = vcf
+let vds1_v = vxf
+let ibias_ma = ib*1000
+let settle_ns = (tlast - 1u)*1e9
+let kick_mv = (vkfin - vgf)*1000
+let kick_overshoot_pct = 100*(vkmax - vkfin)/(vkfin - vgf)
+print i_pair_ma i_sink_ma vg_v vcas_v vds1_v ibias_ma settle_ns kick_mv kick_overshoot_pct
+.endc
+.end

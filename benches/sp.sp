@@ -1,0 +1,20 @@
+* Kazbandi S-parameters across the bands
+* ------------------------------------------------------------------------------
+* sp.sp    S21 and S11 at each band centre, 1.8 to 3.2 GHz
+* ------------------------------------------------------------------------------
+.include ../spice/kazbandi.spice
+.param code   = 0
+.param iref_a = 50u
+
+Vdd vdd 0 {vdd}
+.include common/dut.inc
+.include common/ports.inc
+
+.control
+set num_threads=1
+sp lin 281 1.8e9 3.2e9 0
+set wr_singlescale
+set wr_vecnames
+wrdata sp.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+.endc
+.end

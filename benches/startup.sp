@@ -1,0 +1,42 @@
+* Kazbandi start-up from a supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp    1 us supply and reference ramp, 5 us transient
+* ------------------------------------------------------------------------------
+* The reference current ramps with the supply, as a bandgap's output would.
+* Pair currents are the source inductors' winding currents; each p-well body
+* is compared with the source of its own device.
+.include ../spice/kazbandi.spice
+.param code   = 0
+.param iref_a = 0
+
+Vdd    vdd  0    pwl(0 0 1u {vdd})
+Iramp  vdd  iref pwl(0 0 1u 50u)
+.include common/dut.inc
+
+* quiet differential input, 50 ohm a side
+Rsrc_p  inp  0    50
+Rsrc_n  inn  0    50
+
+* mixer input and 100 ohm differential port
+Cmix_p  outp 0    250f
+Cmix_n  outn 0    250f
+Rload   outp outn 100
+
+.control
+set num_threads=1
+tran 1n 5u 0 2n uic
+let i_m1  = l.xdut.xlsp.ll#branch
+let i_m2  = l.xdut.xlsn.ll#branch
+let vb_1  = v(xdut.pw1)
+let vs_1  = v(xdut.sp)
+let vb_2  = v(xdut.pw2)
+let vs_2  = v(xdut.sn)
+let vb_3  = v(xdut.pw3)
+let vs_3  = v(xdut.xcore.xpair.xp)
+let vb_4  = v(xdut.pw4)
+let vs_4  = v(xdut.xcore.xpair.xn)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i_m1 i_m2 vb_1 vs_1 vb_2 vs_2 vb_3 vs_3 vb_4 vs_4
+.endc
+.end

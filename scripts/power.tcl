@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------------------
+# power.tcl    Supply power from the end of a transient
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
+
+rf::main power.tcl {
+    set options [rf::options $argv {span 20e-9}]
+    set vdd [rf::positive [rf::env SIGNOFF_VDD] SIGNOFF_VDD]
+    set table [rf::read_data [rf::run_file power.dat]]
+    set times [rf::scale $table time]
+
+    set current [rf::tail_mean $times [rf::column $table isupply] [dict get $options span]]
+    if {$current <= 0.0} {
+        error "mean isupply is [format %.4g $current] A; the supply must deliver a positive current"
+    }
+
+    rf::figure power_mw [expr {1e3 * $current * $vdd}]
+    rf::figure idd_ma   [expr {1e3 * $current}]
+}

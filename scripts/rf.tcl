@@ -1,0 +1,565 @@
+# ------------------------------------------------------------------------------
+# rf.tcl    Shared RF measurement procedures for the bench scripts
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval rf {
+    variable boltzmann   1.380649e-23
+    variable t_reference 290.0
+
+    # Band centre by code, Hz
+    variable band_centres {
+        0 2.55e9
+        1 2.45e9
+        2 2.40e9
+        3 2.35e9
+    }
+
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ------------------------------------------------------------------------------
+# Numbers and checks
+# ------------------------------------------------------------------------------
+
+proc rf::is_number {value} {
+    variable number_pattern
+    if {![regexp $number_pattern $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) < Inf}]
+}
+
+proc rf::number {value what} {
+    if {![is_number $value]} {
+        error "$what is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc rf::positive {value what} {
+    set value [number $value $what]
+    if {$value <= 0.0} {
+        error "$what must be positive, got $value"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Data file reader
+# ------------------------------------------------------------------------------
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames.
+# Returns a dict: scale (first name), names (unique, in order),
+# kind (name -> real or complex) and data (name -> list; complex
+# entries are {re im} pairs).
+proc rf::read_data {path} {
+    if {![file exists $path]} {
+        error "data file $path is missing"
+    }
+    if {![file isfile $path]} {
+        error "data file $path is not a regular file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "data file $path is empty"
+    }
+
+    # Header and column layout
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach field $header {
+        if {[is_number $field]} {
+            error "$path: header row holds a number (\"$field\"); wr_vecnames was not set"
+        }
+    }
+    set names {}
+    set kind [dict create]
+    set columns {}
+    set index 0
+    while {$index < [llength $header]} {
+        set name [lindex $header $index]
+        if {[dict exists $kind $name]} {
+            error "$path: vector $name appears twice apart or more than twice"
+        }
+        lappend names $name
+        if {$index > 0 && [lindex $header [expr {$index + 1}]] eq $name} {
+            dict set kind $name complex
+            lappend columns [list $name $index [expr {$index + 1}]]
+            incr index 2
+        } else {
+            dict set kind $name real
+            lappend columns [list $name $index]
+            incr index
+        }
+    }
+    if {[llength $names] < 2} {
+        error "$path: header names no vector after the scale"
+    }
+    set width [llength $header]
+
+    # Data rows
+    set data [dict create]
+    foreach name $names {
+        dict set data $name {}
+    }
+    set row_number 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path: row $row_number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$path: row $row_number holds a non-number \"$field\""
+            }
+        }
+        set scale_value [expr {double([lindex $fields 0])}]
+        if {$scale_value < $previous} {
+            error "$path: scale decreases at row $row_number"
+        }
+        set previous $scale_value
+        foreach column $columns {
+            lassign $column name first second
+            if {$second eq ""} {
+                dict lappend data $name [expr {double([lindex $fields $first])}]
+            } else {
+                dict lappend data $name [list [expr {double([lindex $fields $first])}] \
+                        [expr {double([lindex $fields $second])}]]
+            }
+        }
+    }
+    if {$row_number < 2} {
+        error "data file $path has a header and no data rows"
+    }
+    return [dict create scale [lindex $names 0] names $names kind $kind data $data]
+}
+
+# Returns one named column, checking its kind (real or complex)
+proc rf::column {table name {want real}} {
+    if {![dict exists $table kind $name]} {
+        error "vector $name is missing from the data file"
+    }
+    set have [dict get $table kind $name]
+    if {$have ne $want} {
+        error "vector $name is $have, expected $want"
+    }
+    return [dict get $table data $name]
+}
+
+# Returns the scale column, checking its name
+proc rf::scale {table want} {
+    set name [dict get $table scale]
+    if {$name ne $want} {
+        error "scale is $name, expected $want"
+    }
+    return [dict get $table data $name]
+}
+
+# ------------------------------------------------------------------------------
+# Complex arithmetic
+# ------------------------------------------------------------------------------
+
+proc rf::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc rf::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc rf::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc rf::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0.0} {
+        error "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+            [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc rf::cscale {a factor} {
+    lassign $a ar ai
+    return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
+}
+
+proc rf::cabs {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+
+# ------------------------------------------------------------------------------
+# Decibels and interpolation
+# ------------------------------------------------------------------------------
+
+proc rf::db20 {magnitude} {
+    set magnitude [number $magnitude "magnitude"]
+    if {$magnitude <= 0.0} {
+        error "dB of a zero or negative magnitude ($magnitude)"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+proc rf::db10 {power} {
+    set power [number $power "power ratio"]
+    if {$power <= 0.0} {
+        error "dB of a zero or negative power ratio ($power)"
+    }
+    return [expr {10.0 * log10($power)}]
+}
+
+# Linear interpolation of ys at x on a non-decreasing scale xs
+proc rf::interp {xs ys x} {
+    set count [llength $xs]
+    if {$count == 0 || $count != [llength $ys]} {
+        error "interpolation needs equal, non-empty scale and value lists"
+    }
+    set x [number $x "interpolation point"]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    set slack [expr {1e-9 * max(abs($last - $first), abs($x))}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error "point $x lies outside the scale ($first to $last)"
+    }
+    if {$count == 1} {
+        return [lindex $ys 0]
+    }
+
+    # Bisection for xs(low) <= x <= xs(high)
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    set fraction [expr {min(1.0, max(0.0, ($x - $x0) / ($x1 - $x0)))}]
+    return [expr {$y0 + $fraction * ($y1 - $y0)}]
+}
+
+# ------------------------------------------------------------------------------
+# Worst-of pick
+# ------------------------------------------------------------------------------
+
+proc rf::worst_index {how values} {
+    if {$how ni {min max}} {
+        error "worst-of pick must be min or max, got \"$how\""
+    }
+    if {[llength $values] == 0} {
+        error "worst-of pick over an empty list"
+    }
+    set best 0
+    set best_value [number [lindex $values 0] "value 1 of the worst-of pick"]
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set value [number [lindex $values $index] "value [expr {$index + 1}] of the worst-of pick"]
+        if {($how eq "min" && $value < $best_value) || ($how eq "max" && $value > $best_value)} {
+            set best $index
+            set best_value $value
+        }
+    }
+    return $best
+}
+
+proc rf::worst_of {how values} {
+    return [expr {double([lindex $values [worst_index $how $values]])}]
+}
+
+# ------------------------------------------------------------------------------
+# Band centres and input match
+# ------------------------------------------------------------------------------
+
+# A code may arrive as a real number (signoff passes 1.0 for 1)
+proc rf::band_centre {code} {
+    variable band_centres
+    if {![is_number $code] || double($code) != round(double($code))
+            || ![dict exists $band_centres [expr {int(round(double($code)))}]]} {
+        error "band code must be 0, 1, 2 or 3, got \"$code\""
+    }
+    return [dict get $band_centres [expr {int(round(double($code)))}]]
+}
+
+# Real part of the inductively degenerated input, gm*Ls/Cgs, after
+# Section II.B of "A 2.35/2.4/2.45/2.55 GHz Low-Noise Amplifier Design
+# Using Body Self-Biasing Technique for ISM and LTE Band Application".
+# Units are S, F and H; the result is in ohm.
+proc rf::zin_real {gm cgs ls} {
+    set gm  [positive $gm "gm"]
+    set cgs [positive $cgs "Cgs"]
+    set ls  [positive $ls "Ls"]
+    return [expr {$gm * $ls / $cgs}]
+}
+
+# ------------------------------------------------------------------------------
+# S-parameters
+# ------------------------------------------------------------------------------
+
+# Four-port S at one row: dict "i j" -> {re im}, ports 1 inp, 2 inn,
+# 3 outp, 4 outn
+proc rf::four_port {table row} {
+    set matrix [dict create]
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            dict set matrix "$i $j" [lindex [column $table S_${i}_${j} complex] $row]
+        }
+    }
+    return $matrix
+}
+
+# Mixed-mode two-port from a four-port: mode dd (100 ohm differential)
+# or cc (25 ohm common mode). Returns {{m11 m12} {m21 m22}}.
+proc rf::mixed_mode {matrix mode} {
+    switch -- $mode {
+        dd {set sign -1.0}
+        cc {set sign 1.0}
+        default {error "mixed mode must be dd or cc, got \"$mode\""}
+    }
+    set result {}
+    foreach a {1 2} {
+        set row {}
+        set pa [expr {2 * $a - 1}]
+        set na [expr {2 * $a}]
+        foreach b {1 2} {
+            set pb [expr {2 * $b - 1}]
+            set nb [expr {2 * $b}]
+            set sum [dict get $matrix "$pa $pb"]
+            set sum [cadd $sum [cscale [dict get $matrix "$pa $nb"] $sign]]
+            set sum [cadd $sum [cscale [dict get $matrix "$na $pb"] $sign]]
+            set sum [cadd $sum [dict get $matrix "$na $nb"]]
+            lappend row [cscale $sum 0.5]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# Stability factor K of a two-port {{s11 s12} {s21 s22}}
+proc rf::stability_k {two_port} {
+    lassign [lindex $two_port 0] s11 s12
+    lassign [lindex $two_port 1] s21 s22
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set loop [cabs [cmul $s12 $s21]]
+    if {$loop == 0.0} {
+        error "K is undefined for a two-port with S12*S21 = 0"
+    }
+    set a11 [cabs $s11]
+    set a22 [cabs $s22]
+    set ad [cabs $delta]
+    return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $ad * $ad) / (2.0 * $loop)}]
+}
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+# Thermal noise of the source at 290 K, V^2/Hz. The reference stays at
+# 290 K at every corner, so NF keeps its standard definition.
+proc rf::noise_reference {rs} {
+    variable boltzmann
+    variable t_reference
+    set rs [positive $rs "source resistance"]
+    return [expr {4.0 * $boltzmann * $t_reference * $rs}]
+}
+
+# Noise figure in dB from input-referred noise density (V/sqrt(Hz))
+proc rf::noise_figure_db {inoise rs} {
+    set inoise [number $inoise "input-referred noise"]
+    if {$inoise < 0.0} {
+        error "input-referred noise density is negative ($inoise)"
+    }
+    return [db10 [expr {1.0 + $inoise * $inoise / [noise_reference $rs]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Transient spectra
+# ------------------------------------------------------------------------------
+
+# Complex amplitude (peak) of x at frequency f by trapezoidal integration
+# over the largest whole number of windows (default one period) that fits
+# between t_from and the last sample. Time steps may be non-uniform.
+proc rf::dft {times values f t_from {window ""}} {
+    set f [positive $f "DFT frequency"]
+    set t_from [number $t_from "DFT start time"]
+    if {$window eq ""} {
+        set window [expr {1.0 / $f}]
+    }
+    set window [positive $window "DFT window"]
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "DFT needs equal time and value lists of two or more samples"
+    }
+    set t_first [lindex $times 0]
+    set t_last [lindex $times end]
+    set periods [expr {int(floor(($t_last - $t_from) / $window + 1e-6))}]
+    if {$periods < 1} {
+        error "no whole window of [format %.4g $window] s fits between [format %.4g $t_from] s and the last sample at [format %.4g $t_last] s"
+    }
+    set span [expr {$periods * $window}]
+    set t_start [expr {$t_last - $span}]
+    if {$t_start < $t_first - 1e-6 * $window} {
+        error "the DFT window starts before the first sample"
+    }
+
+    # First sample at or after the window start
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t_start} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set start_value [interp [lrange $times $low $high] [lrange $values $low $high] \
+            [expr {max($t_start, $t_first)}]]
+
+    set omega [expr {2.0 * acos(-1.0) * $f}]
+    set t_previous [expr {max($t_start, $t_first)}]
+    set x_previous $start_value
+    set re_previous [expr {$x_previous * cos($omega * $t_previous)}]
+    set im_previous [expr {-$x_previous * sin($omega * $t_previous)}]
+    set re_sum 0.0
+    set im_sum 0.0
+    for {set index $high} {$index < $count} {incr index} {
+        set t [lindex $times $index]
+        if {$t <= $t_previous} {
+            continue
+        }
+        set x [lindex $values $index]
+        set re [expr {$x * cos($omega * $t)}]
+        set im [expr {-$x * sin($omega * $t)}]
+        set step [expr {$t - $t_previous}]
+        set re_sum [expr {$re_sum + 0.5 * $step * ($re + $re_previous)}]
+        set im_sum [expr {$im_sum + 0.5 * $step * ($im + $im_previous)}]
+        set t_previous $t
+        set re_previous $re
+        set im_previous $im
+    }
+    return [list [expr {2.0 * $re_sum / $span}] [expr {2.0 * $im_sum / $span}]]
+}
+
+# Transducer gain 20 log10(2 |Vout| / |Vin|) with Vin the source EMF
+proc rf::transducer_gain_db {vin vout} {
+    set magnitude_in [cabs $vin]
+    if {$magnitude_in == 0.0} {
+        error "input amplitude is zero at the measured frequency"
+    }
+    return [db20 [expr {2.0 * [cabs $vout] / $magnitude_in}]]
+}
+
+# Mean of y over the last `span` seconds by trapezoidal integration
+proc rf::tail_mean {times values span} {
+    set span [positive $span "averaging span"]
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "averaging needs equal time and value lists of two or more samples"
+    }
+    set t_last [lindex $times end]
+    set t_start [expr {$t_last - $span}]
+    if {$t_start < [lindex $times 0] - 1e-9 * $span} {
+        error "the run ([format %.4g [expr {$t_last - [lindex $times 0]}]] s) is shorter than the averaging span ([format %.4g $span] s)"
+    }
+    set t_previous [expr {max($t_start, [lindex $times 0])}]
+    set y_previous [interp $times $values $t_previous]
+    set sum 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set t [lindex $times $index]
+        if {$t <= $t_previous} {
+            continue
+        }
+        set y [lindex $values $index]
+        set sum [expr {$sum + 0.5 * ($t - $t_previous) * ($y + $y_previous)}]
+        set t_previous $t
+        set y_previous $y
+    }
+    return [expr {$sum / $span}]
+}
+
+# ------------------------------------------------------------------------------
+# Script plumbing
+# ------------------------------------------------------------------------------
+
+proc rf::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc rf::run_file {name} {
+    set folder [env SIGNOFF_DIR]
+    if {![file isdirectory $folder]} {
+        error "SIGNOFF_DIR ($folder) is not a folder"
+    }
+    return [file join $folder $name]
+}
+
+# Parses "-key value" pairs against a dict of defaults; a default of ""
+# marks a required option. Every value must be a number.
+proc rf::options {arguments defaults} {
+    if {[llength $arguments] % 2} {
+        error "options come in -name value pairs, got \"$arguments\""
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            error "unknown option \"$key\" (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+        }
+        dict set result $name [number $value "option $key"]
+    }
+    dict for {name value} $result {
+        if {$value eq ""} {
+            error "option -$name is required"
+        }
+    }
+    return $result
+}
+
+# Prints one figure as "name = number"
+proc rf::figure {name value} {
+    set value [number $value "figure $name"]
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Runs a script body; any error goes to stderr with a non-zero exit
+proc rf::main {script body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "$script: $message"
+        exit 1
+    }
+    flush stdout
+    exit 0
+}

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# sp.tcl    Band-centre gain, peak offset and match
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
+
+rf::main sp.tcl {
+    rf::options $argv {}
+    set centre [rf::band_centre [rf::env SIGNOFF_CODE]]
+    set table [rf::read_data [rf::run_file sp.dat]]
+    set frequencies [rf::scale $table frequency]
+
+    # Differential gain and match per frequency
+    set s21_db {}
+    set s11_db {}
+    for {set row 0} {$row < [llength $frequencies]} {incr row} {
+        set dd [rf::mixed_mode [rf::four_port $table $row] dd]
+        lappend s21_db [rf::db20 [rf::cabs [lindex $dd 1 0]]]
+        lappend s11_db [rf::db20 [rf::cabs [lindex $dd 0 0]]]
+    }
+
+    # Centre and peak
+    set s21_centre [rf::interp $frequencies $s21_db $centre]
+    set peak [rf::worst_index max $s21_db]
+    set s21_peak [lindex $s21_db $peak]
+
+    rf::figure s21_db            $s21_centre
+    rf::figure s21_below_peak_db [expr {$s21_peak - $s21_centre}]
+    rf::figure s11_db            [rf::interp $frequencies $s11_db $centre]
+    rf::figure s21_peak_ghz      [expr {[lindex $frequencies $peak] / 1e9}]
+}

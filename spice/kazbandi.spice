@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------------------
+* kazbandi.spice    Kazbandi LNA top level with off-core passives
+* ------------------------------------------------------------------------------
+.include lumped_inductor.spice
+.include well_estimate.spice
+.include kazbandi_core.spice
+.include kazbandi_buffer.spice
+.include kazbandi_bias.spice
+
+.subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
+
+* gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
+XLgp  inp  gip  lumped_inductor l=9n
+XLgn  inn  gin  lumped_inductor l=9n
+
+* source inductors, Ls sets the 50 ohm real part
+XLsp  sp   vss  lumped_inductor l=0.7n
+XLsn  sn   vss  lumped_inductor l=0.7n
+
+* load inductors, 2.7 nH keeps the tank's C near 1.3 pF a side
+XLdp  vdd  dp   lumped_inductor l=2.7n
+XLdn  vdd  dn   lumped_inductor l=2.7n
+
+* drawn core
+Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vss kazbandi_core
+
+* well estimate, one network a p-well island
+* input wells sit at ground, cascode wells one Vgs below the supply
+Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
+Xw2   pw2  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
+Xw3   pw3  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
+Xw4   pw4  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
+
+* output buffer and bias
+Xbuf  dp dn outp outn vbf vdd vss kazbandi_buffer
+Xbias iref vg vcas vbf vdd vss kazbandi_bias
+.ends kazbandi

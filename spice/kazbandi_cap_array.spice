@@ -1,0 +1,33 @@
+* ------------------------------------------------------------------------------
+* kazbandi_cap_array.spice    2-bit switched MIM array of the load tank
+* ------------------------------------------------------------------------------
+* Each unit is a MIM from a tank node to a switch node, and each bit's nfet
+* switch joins the two switch nodes at the tank's differential virtual
+* ground, so the switch sees little swing and no DC. The switch nodes are
+* held at ground through res_high_po, and the code pins drive the switch
+* gates directly. Top plates face the tank, bottom plates the switch.
+
+.subckt kazbandi_cap_array dp dn code0 code1 vss
+
+* bit 0, one unit a side
+XC0p  dp  x0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XC0n  dn  y0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XS0   x0 code0 y0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.5 as=3.5 pd=25 ps=25   ; 38 ohm, branch Q near 40
+XR0x  x0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XR0y  y0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* bit 1, two units a side
+XC1pa dp  x1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XC1pb dp  x1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XC1na dn  y1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XC1nb dn  y1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+XS1   x1 code1 y1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.4 as=6.4 pd=50 ps=50   ; 19 ohm, same branch Q as bit 0
+XR1x  x1  vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XR1y  y1  vss vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* estimated wire load
+Cwx0  x0  vss 3f
+Cwy0  y0  vss 3f
+Cwx1  x1  vss 5f
+Cwy1  y1  vss 5f
+.ends kazbandi_cap_array

@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* kazbandi_core.spice    Drawn LNA core: pair, tank capacitors, de-Q
+* ------------------------------------------------------------------------------
+.include kazbandi_pair.spice
+.include kazbandi_cap_array.spice
+
+.subckt kazbandi_core inp inn sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vss
+Xpair  inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vss kazbandi_pair
+Xarray dp dn code0 code1 vss kazbandi_cap_array
+
+* fixed tank capacitance, two MIMs turned opposite ways so each tank node
+* carries one bottom plate
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* de-Q resistor, about 360 ohm differential, sets the tank Q near 3.5
+XRq   dp  dn  vss sky130_fd_pr__res_high_po_1p41 l=1
+.ends kazbandi_core

@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# test_failures.tcl    Missing and garbled inputs fail every post script
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+namespace import ::tcltest::test
+
+# ------------------------------------------------------------------------------
+# Valid inputs per script
+# ------------------------------------------------------------------------------
+
+# Four-port rows with S31 = S42 = 3, S13 = S24 = 0.05, S11 = S22 = S33 =
+# S44 = 0.2 and j0.1 across the input pair
+proc fourport_rows {frequencies} {
+    set values {
+        1 1 {0.2 0} 1 2 {0 0.1} 2 1 {0 0.1} 2 2 {0.2 0}
+        3 1 {3 0} 4 2 {3 0} 1 3 {0.05 0} 2 4 {0.05 0}
+        3 3 {0.2 0} 4 4 {0.2 0}
+    }
+    set rows {}
+    foreach f $frequencies {
+        set row [list $f]
+        foreach i {1 2 3 4} {
+            foreach j {1 2 3 4} {
+                set entry {0 0}
+                foreach {a b value} $values {
+                    if {$a == $i && $b == $j} {
+                        set entry $value
+                    }
+                }
+                lappend row {*}$entry
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc sine_file {path amplitude gain frequency stop} {
+    set times [support::time_grid $stop 2e-12]
+    set vin [support::tones $times [list [list $amplitude $frequency]]]
+    set vout [support::tones $times [list [list [expr {$amplitude * $gain}] $frequency 0.5]]]
+    support::write_data $path {time vin vout} [support::zip $times $vin $vout]
+}
+
+# Writes the valid inputs of one script into folder; returns the files
+proc valid_inputs {script folder} {
+    switch -- $script {
+        sp {
+            set frequencies {}
+            for {set step 0} {$step <= 28} {incr step} {
+                lappend frequencies [expr {1.8e9 + 50e6 * $step}]
+            }
+            support::write_data [file join $folder sp.dat] [support::sparameter_names] \
+                    [fourport_rows $frequencies]
+            return sp.dat
+        }
+        stability {
+            support::write_data [file join $folder stab.dat] [support::sparameter_names] \
+                    [fourport_rows {1e8 1e9 1e10}]
+            return stab.dat
+        }
+        noise {
+            set rows [lmap f {2.0e9 2.5e9 3.0e9} {list $f 1.5e-9 4.5e-9}]
+            support::write_data [file join $folder noise.dat] \
+                    {frequency inoise_spectrum onoise_spectrum} $rows
+            return noise.dat
+        }
+        compression {
+            sine_file [file join $folder comp_lo.dat] 0.01 5.0 2.45e9 12e-9
+            sine_file [file join $folder comp_hi.dat] 0.1 4.8 2.45e9 12e-9
+            return {comp_lo.dat comp_hi.dat}
+        }
+        function {
+            sine_file [file join $folder func.dat] 0.05 5.0 2.45e9 12e-9
+            return func.dat
+        }
+        power {
+            set times [support::time_grid 40e-9 10e-12]
+            support::write_data [file join $folder power.dat] {time isupply} \
+                    [support::zip $times [lmap t $times {expr {6e-3}}]]
+            return power.dat
+        }
+        startup {
+            set times [support::time_grid 3e-6 2e-9]
+            set rows [lmap t $times {list $t [expr {1e-3 * (1 - exp(-$t / 0.2e-6))}] 0.4 0.4}]
+            support::write_data [file join $folder startup.dat] {time i_bias vb_1 vs_1} $rows
+            return startup.dat
+        }
+        iip3 {
+            set times [support::time_grid 110e-9 2e-12]
+            set vin [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
+            set vout [support::tones $times {{0.5 2.43e9} {0.5 2.47e9} {1e-3 2.39e9} {1e-3 2.51e9}}]
+            support::write_data [file join $folder iip3.dat] {time vin vout} [support::zip $times $vin $vout]
+            return iip3.dat
+        }
+    }
+    error "no inputs for $script"
+}
+
+set environment {CODE 1 VDD 1.8 TEMP 27 CORNER tt}
+set arguments {
+    sp {} stability {} noise {} compression {} function {} power {}
+    startup {-ramp 1e-6} iip3 {-pin -30}
+}
+
+# ------------------------------------------------------------------------------
+# Every script
+# ------------------------------------------------------------------------------
+
+dict for {script options} $arguments {
+    test failures-$script-valid "$script.tcl passes on valid inputs, so the failures below are the inputs'" -body {
+        set folder [support::new_folder ${script}_valid]
+        valid_inputs $script $folder
+        set result [support::run_post $script $folder $environment $options]
+        list [dict get $result status] [dict get $result unparsed] \
+                [expr {[dict size [dict get $result figures]] > 0}]
+    } -result {0 {} 1}
+
+    test failures-$script-missing "$script.tcl fails when an input file is missing" -body {
+        set source [support::new_folder ${script}_source]
+        set outcomes {}
+        foreach file [valid_inputs $script $source] {
+            set folder [support::new_folder ${script}_missing]
+            valid_inputs $script $folder
+            file delete [file join $folder $file]
+            lappend outcomes [support::failure [support::run_post $script $folder $environment $options]]
+        }
+        lsort -unique $outcomes
+    } -result {{1 1}}
+
+    test failures-$script-word "$script.tcl fails when a data row holds a word" -body {
+        set source [support::new_folder ${script}_source]
+        set outcomes {}
+        foreach file [valid_inputs $script $source] {
+            set folder [support::new_folder ${script}_word]
+            valid_inputs $script $folder
+            support::garble [file join $source $file] [file join $folder $file] 2 1 garbage
+            lappend outcomes [support::failure [support::run_post $script $folder $environment $options]]
+        }
+        lsort -unique $outcomes
+    } -result {{1 1}}
+
+    test failures-$script-short-row "$script.tcl fails when a data row lacks a field" -body {
+        set source [support::new_folder ${script}_source]
+        set outcomes {}
+        foreach file [valid_inputs $script $source] {
+            set folder [support::new_folder ${script}_short]
+            valid_inputs $script $folder
+            support::garble [file join $source $file] [file join $folder $file] 2 1 ""
+            lappend outcomes [support::failure [support::run_post $script $folder $environment $options]]
+        }
+        lsort -unique $outcomes
+    } -result {{1 1}}
+
+    test failures-$script-empty "$script.tcl fails on an empty input file" -body {
+        set source [support::new_folder ${script}_source]
+        set outcomes {}
+        foreach file [valid_inputs $script $source] {
+            set folder [support::new_folder ${script}_empty]
+            valid_inputs $script $folder
+            close [open [file join $folder $file] w]
+            lappend outcomes [support::failure [support::run_post $script $folder $environment $options]]
+        }
+        lsort -unique $outcomes
+    } -result {{1 1}}
+
+    test failures-$script-no-folder "$script.tcl fails when SIGNOFF_DIR is not a folder" -body {
+        support::failure [support::run_post $script [file join [support::scratch] absent] \
+                $environment $options]
+    } -result {1 1}
+
+    test failures-$script-wrong-columns "$script.tcl fails when a column it needs is renamed" -body {
+        set source [support::new_folder ${script}_source]
+        set outcomes {}
+        foreach file [valid_inputs $script $source] {
+            set folder [support::new_folder ${script}_renamed]
+            valid_inputs $script $folder
+            set channel [open [file join $source $file] r]
+            set text [read $channel]
+            close $channel
+            set lines [split $text "\n"]
+            set header [regexp -all -inline {\S+} [lindex $lines 0]]
+            lset header end renamed
+            lset lines 0 " [join $header { }]"
+            set channel [open [file join $folder $file] w]
+            puts -nonewline $channel [join $lines "\n"]
+            close $channel
+            lappend outcomes [support::failure [support::run_post $script $folder $environment $options]]
+        }
+        lsort -unique $outcomes
+    } -result {{1 1}}
+}
+
+if {![info exists ::support::driver]} {
+    tcltest::cleanupTests
+    support::remove_scratch
+}

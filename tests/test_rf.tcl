@@ -1,0 +1,235 @@
+# ------------------------------------------------------------------------------
+# test_rf.tcl    Unit tests of the shared RF procedures
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $::support::scripts rf.tcl]
+namespace import ::tcltest::test
+
+proc write_text {name text} {
+    set folder [support::new_folder $name]
+    set path [file join $folder data.dat]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set good_text " frequency S_1_1 S_1_1 gain\n 1.0e9 0.5 -0.25 2.0\n 2.0e9 0.4 0.1 3.0\n"
+
+# ------------------------------------------------------------------------------
+# Input impedance
+# ------------------------------------------------------------------------------
+
+test zin-example {gm 21.8 mS, Cgs 400 fF, Ls 0.92 nH give 50.1 ohm} -body {
+    support::near zin [rf::zin_real 21.8e-3 400e-15 0.92e-9] 50.1 0.1
+} -result {}
+
+test zin-scales {zin follows gm*Ls/Cgs, not its inverse or a doubled value} -body {
+    support::near zin [rf::zin_real 10e-3 100e-15 1e-9] 100.0 1e-9
+} -result {}
+
+test zin-missing {a missing value is an error} -body {
+    list [catch {rf::zin_real 21.8e-3 400e-15}] [catch {rf::zin_real 21.8e-3 400e-15 ""}] \
+            [catch {rf::zin_real}]
+} -result {1 1 1}
+
+test zin-non-numeric {a non-numeric value is an error} -body {
+    list [catch {rf::zin_real 21.8m 400e-15 0.92e-9}] [catch {rf::zin_real 21.8e-3 abc 0.92e-9}] \
+            [catch {rf::zin_real 21.8e-3 400e-15 nan}] [catch {rf::zin_real 21.8e-3 0 0.92e-9}]
+} -result {1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+test read-good {real and complex columns come back by name} -body {
+    set table [rf::read_data [write_text read_good $good_text]]
+    list [dict get $table scale] [dict get $table names] [rf::column $table S_1_1 complex] \
+            [rf::column $table gain]
+} -result {frequency {frequency S_1_1 gain} {{0.5 -0.25} {0.4 0.1}} {2.0 3.0}}
+
+test read-wrong-kind {asking a complex column for real values is an error} -body {
+    set table [rf::read_data [write_text read_kind $good_text]]
+    list [catch {rf::column $table S_1_1 real}] [catch {rf::column $table absent}]
+} -result {1 1}
+
+test read-missing {a missing file is an error} -body {
+    list [catch {rf::read_data [file join [support::scratch] no_such.dat]} message] \
+            [string match *missing* $message]
+} -result {1 1}
+
+test read-empty {an empty file and a header alone are errors} -body {
+    list [catch {rf::read_data [write_text read_empty ""]}] \
+            [catch {rf::read_data [write_text read_blank "\n  \n"]}] \
+            [catch {rf::read_data [write_text read_header " frequency gain\n"]}]
+} -result {1 1 1}
+
+test read-field-count {a short or long row is an error} -body {
+    list [catch {rf::read_data [write_text read_short " frequency gain\n 1e9 2\n 2e9\n"]}] \
+            [catch {rf::read_data [write_text read_long " frequency gain\n 1e9 2 3\n"]}]
+} -result {1 1}
+
+test read-non-number {a word, nan, inf, a comma or a unit suffix is an error} -body {
+    lmap field {abc nan inf -inf 1,5 2.5m 0x10} {
+        catch {rf::read_data [write_text read_word " frequency gain\n 1e9 $field\n"]}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test read-no-header {a file without names is an error} -body {
+    catch {rf::read_data [write_text read_noheader " 1e9 2\n 2e9 3\n"]}
+} -result 1
+
+test read-scale-order {a decreasing scale is an error} -body {
+    catch {rf::read_data [write_text read_order " time v\n 2e-9 1\n 1e-9 2\n"]}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Arithmetic
+# ------------------------------------------------------------------------------
+
+test complex-arithmetic {product, quotient and magnitude} -body {
+    support::digits [list [rf::cmul {1 2} {3 -1}] [rf::cdiv {5 5} {1 2}] [rf::cabs {3 -4}] \
+            [catch {rf::cdiv {1 0} {0 0}}]]
+} -result {{5 5} {3 -1} 5 1}
+
+test decibels {dB of amplitude and power ratios, and of zero} -body {
+    list [rf::db20 10] [rf::db10 10] [catch {rf::db20 0}] [catch {rf::db10 -1}]
+} -result {20.0 10.0 1 1}
+
+test interpolation {linear inside, exact at ends, error outside} -body {
+    set xs {1.0 2.0 4.0}
+    set ys {10.0 20.0 0.0}
+    list [rf::interp $xs $ys 1.5] [rf::interp $xs $ys 3.0] [rf::interp $xs $ys 4.0] \
+            [catch {rf::interp $xs $ys 4.5}] [catch {rf::interp $xs $ys 0.5}]
+} -result {15.0 10.0 0.0 1 1}
+
+test band-centres {one centre per code, written 1 or 1.0; other codes are errors} -body {
+    list [lmap code {0 1 2 3} {rf::band_centre $code}] [lmap code {0.0 1.0 2.0 3.0} {rf::band_centre $code}] \
+            [catch {rf::band_centre 4}] [catch {rf::band_centre -1.0}] [catch {rf::band_centre ""}] \
+            [catch {rf::band_centre 1.5}] [catch {rf::band_centre one}]
+} -result {{2.55e9 2.45e9 2.40e9 2.35e9} {2.55e9 2.45e9 2.40e9 2.35e9} 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Mixed mode and K
+# ------------------------------------------------------------------------------
+
+# Four-port with one unit entry, all others zero
+proc unit_four_port {i j {value {1.0 0.0}}} {
+    set matrix [dict create]
+    foreach a {1 2 3 4} {
+        foreach b {1 2 3 4} {
+            dict set matrix "$a $b" {0.0 0.0}
+        }
+    }
+    dict set matrix "$i $j" $value
+    return $matrix
+}
+
+test mixed-mode-signs {S31 and S42 add to Sdd21, S32 and S41 subtract; all add to Scc21} -body {
+    support::digits [lmap entry {{3 1} {3 2} {4 1} {4 2}} {
+        lassign $entry i j
+        set matrix [unit_four_port $i $j]
+        list [lindex [rf::mixed_mode $matrix dd] 1 0] [lindex [rf::mixed_mode $matrix cc] 1 0]
+    }]
+} -result {{{0.5 0} {0.5 0}} {{-0.5 0} {0.5 0}} {{-0.5 0} {0.5 0}} {{0.5 0} {0.5 0}}}
+
+test mixed-mode-positions {S11 lands in m11, S13 in m12, S33 in m22} -body {
+    support::digits [list [lindex [rf::mixed_mode [unit_four_port 1 1] dd] 0 0] \
+            [lindex [rf::mixed_mode [unit_four_port 1 3] dd] 0 1] \
+            [lindex [rf::mixed_mode [unit_four_port 3 3] dd] 1 1] \
+            [lindex [rf::mixed_mode [unit_four_port 3 3] dd] 1 0]]
+} -result {{0.5 0} {0.5 0} {0.5 0} {0 0}}
+
+test k-series-resistor {a series 50 ohm between 50 ohm ports has K = 1} -body {
+    support::near K [rf::stability_k {{{0.3333333333 0} {0.6666666667 0}} {{0.6666666667 0} {0.3333333333 0}}}] 1.0 1e-8
+} -result {}
+
+test k-matched-attenuator {a matched pad with |S21| = 0.5 has K = (1 + 0.5^4) / (2 0.5^2) = 2.125} -body {
+    support::near K [rf::stability_k {{{0 0} {0 0.5}} {{0.5 0} {0 0}}}] 2.125 1e-12
+} -result {}
+
+test k-active {|S21| = 4 with |S12| = 0.1 and S11 = S22 = 0.5 gives K = (1 - 0.25 - 0.25 + |0.25 - 0.4|^2) / 0.8} -body {
+    support::near K [rf::stability_k {{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}}] [expr {(0.5 + 0.15**2) / 0.8}] 1e-12
+} -result {}
+
+test k-unilateral {K of a two-port with S12 = 0 is an error} -body {
+    catch {rf::stability_k {{{0.5 0} {0 0}} {{4 0} {0.5 0}}}}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Worst-of pick
+# ------------------------------------------------------------------------------
+
+test worst-of-orders {min and max pick the right value in both orders} -body {
+    list [rf::worst_of min {1.5 2.5}] [rf::worst_of min {2.5 1.5}] \
+            [rf::worst_of max {1.5 2.5}] [rf::worst_of max {2.5 1.5}] \
+            [rf::worst_of min {-1 3 -7 2}] [rf::worst_index max {-1 3 -7 2}]
+} -result {1.5 1.5 2.5 2.5 -7.0 1}
+
+test worst-of-errors {an empty list, a non-number or an unknown pick is an error} -body {
+    list [catch {rf::worst_of min {}}] [catch {rf::worst_of max {1 x}}] [catch {rf::worst_of mean {1 2}}]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# DFT and averages
+# ------------------------------------------------------------------------------
+
+test dft-amplitude-phase {a 0.3 V cosine at 2.45 GHz with phase 0.7 rad on a non-uniform grid} -body {
+    set times [support::time_grid 12e-9 2e-12]
+    set values [support::tones $times {{0.3 2.45e9 0.7}}]
+    lassign [rf::dft $times $values 2.45e9 4e-9] re im
+    support::report \
+            [support::near amplitude [expr {hypot($re, $im)}] 0.3 1e-4] \
+            [support::near phase [expr {atan2($im, $re)}] 0.7 1e-3]
+} -result {}
+
+test dft-other-tone {a tone 100 MHz away adds nothing over whole periods of both} -body {
+    set times [support::time_grid 104e-9 2e-12]
+    set values [support::tones $times {{0.2 2.45e9} {1.0 2.35e9}}]
+    support::near amplitude [rf::cabs [rf::dft $times $values 2.45e9 4e-9 100e-9]] 0.2 2e-4
+} -result {}
+
+test dft-settle {samples before the settle time are left out} -body {
+    set times [support::time_grid 12e-9 2e-12]
+    set early [support::tones $times {{1.0 2.45e9}}]
+    set late [support::tones $times {{2.0 2.45e9}}]
+    set values [lmap t $times a $early b $late {expr {$t < 3.5e-9 ? $a : $b}}]
+    support::near amplitude [rf::cabs [rf::dft $times $values 2.45e9 4e-9]] 2.0 2e-4
+} -result {}
+
+test dft-whole-periods {an offset leaks nothing, so the window holds whole periods} -body {
+    set times [support::time_grid 12.13e-9 2e-12]
+    set values [support::tones $times {{0.1 2.45e9}} 1.0]
+    support::near amplitude [rf::cabs [rf::dft $times $values 2.45e9 4e-9]] 0.1 1e-4
+} -result {}
+
+test dft-too-short {no whole period after the settle time is an error} -body {
+    set times [support::time_grid 4.2e-9 2e-12]
+    catch {rf::dft $times [support::tones $times {{1 2.45e9}}] 2.45e9 4e-9}
+} -result 1
+
+test tail-mean {mean of a ramp over the last 20 ns is its value 10 ns before the end} -body {
+    set times [support::time_grid 50e-9 0.1e-9]
+    set values [lmap t $times {expr {1e-3 + 1e5 * $t}}]
+    support::near mean [rf::tail_mean $times $values 20e-9] [expr {1e-3 + 1e5 * 40e-9}] 1e-12
+} -result {}
+
+test gain-factor {transducer gain is 20 log10(2 |Vout| / |Vin|)} -body {
+    list [rf::transducer_gain_db {1 0} {0 0.5}] [catch {rf::transducer_gain_db {0 0} {1 0}}]
+} -result {0.0 1}
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+test options {defaults, overrides, required, unknown and non-numeric options} -body {
+    list [rf::options {} {settle 4e-9}] [rf::options {-settle 5e-9} {settle 4e-9}] \
+            [catch {rf::options {} {ramp ""}}] [catch {rf::options {-other 1} {settle 4e-9}}] \
+            [catch {rf::options {-settle} {settle 4e-9}}] [catch {rf::options {-settle 4n} {settle 4e-9}}]
+} -result {{settle 4e-9} {settle 5e-9} 1 1 1 1}
+
+if {![info exists ::support::driver]} {
+    tcltest::cleanupTests
+    support::remove_scratch
+}
