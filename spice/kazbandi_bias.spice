@@ -40,7 +40,7 @@ XMNE vg nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58
 * follower sink bias
 XMP3 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74    $ long L, MP1 holds 50 uA over vdd
 XMP1 vbf pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9     $ 2:1, 50 uA into the sink unit
-XMNB vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08    $ sink unit, 1/24 of one buffer sink
+XMNB vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08    $ sink unit, 1/24 of one buffer sink
 
 * decoupling and cascode filter
 XCG vg vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                $ 4.05 pF, 16 Ohm at 2.4 GHz; the loop's dominant pole

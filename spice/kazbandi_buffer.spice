@@ -4,7 +4,7 @@
 * dp, dn     tank nodes, DC at vdd
 * outp, outn outputs to the mixer input
 * vbf        sink bias, gate of a diode-connected unit nfet_01v8
-*            w=1.25 l=0.15 nf=1 carrying 50 uA; each sink is 24 units
+*            w=2.25 l=0.15 nf=1 carrying 50 uA; each sink is 24 units
 * vdd, vss   supply and ground
 
 .subckt kazbandi_buffer dp dn outp outn vbf vdd vss
@@ -14,22 +14,22 @@
 * source, so there is no body effect and the source sits one Vth0 below vdd.
 * The tie is direct: through a resistor the well junction would hold the
 * body near AC ground at 2.45 GHz and bring the body effect back.
-XMFp vdd dp outp outp sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74    $ gm against input capacitance optimum at 1.2 mA
-XMFn vdd dn outn outn sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74    $ matches XMFp
+XMFp vdd dp outp outp sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4
++ ad=6.38 as=9.57 pd=45.16 ps=67.74    $ gm against input capacitance optimum at 1.2 mA
+XMFn vdd dn outn outn sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4
++ ad=6.38 as=9.57 pd=45.16 ps=67.74    $ matches XMFp
 
 * cross-driven sinks
-XMSp outp gp vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=24
-+ ad=4.35 as=4.7125 pd=36.96 ps=40.04  $ 24 bias units: 1.2 mA, short L for gm per fF
-XMSn outn gn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=24
-+ ad=4.35 as=4.7125 pd=36.96 ps=40.04  $ matches XMSp
+XMSp outp gp vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
++ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ 24 bias units: 1.2 mA, short L for gm per fF
+XMSn outn gn vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
++ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ matches XMSp
 
 * sink gate coupling
 * The top plate faces the tank node; the bottom plate's substrate
 * capacitance stays on the sink gate, off the tank.
-XCp dn gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 102 fF: carries 0.67 of dn to the sink gate
-XCn dp gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matches XCp
+XCp dn gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 206 fF: carries most of dn to the sink gate
+XCn dp gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matches XCp
 
 * sink gate bias
 XRp gp vbf vss sky130_fd_pr__res_high_po_0p35 l=40  $ 41 kOhm, far above the gate node impedance at 2.45 GHz
