@@ -1,18 +1,12 @@
 * ------------------------------------------------------------------------------
 * kazbandi_bias.spice    Replica mirror bias for the pair and buffer
 * ------------------------------------------------------------------------------
-*
-* iref   reference current input, 50 uA from vdd
-* vg     gate bias of M1/M2, through their 20 kOhm gate resistors
-* vcas   cascode gate bias, vdd through an RC low-pass
-* vbf    follower sink bias, diode of one sink unit at 50 uA
-*
 * vg comes from a replica of one pair half at 1/17.5 width: two fingers
 * of M1 under two fingers of M3, cascode gate on vcas, so the replica's drain
 * sits at vdd - Vgs3 like M1's. A local loop (replica, pmos sensor, mirror
 * back to vg) holds the replica current against a copy of iref; its
-* dominant pole is the vg decoupling capacitor (loop gain 34 to 36 dB,
-* unity gain 6 to 10 MHz, phase margin near 90 degrees at every corner).
+* dominant pole is the vg decoupling capacitor. In the block bench a 10 uA
+* step into vg settles with about 0.1% overshoot at each sign-off corner.
 * Standard pfet_01v8 needs about 1.2 V of Vsg here, which would leave the
 * replica cascode no drain voltage, so every pmos is pfet_01v8_lvt.
 

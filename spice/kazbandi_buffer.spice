@@ -1,11 +1,9 @@
 * ------------------------------------------------------------------------------
 * kazbandi_buffer.spice    Differential source-follower output buffer
 * ------------------------------------------------------------------------------
-* dp, dn     tank nodes, DC at vdd
-* outp, outn outputs to the mixer input
-* vbf        sink bias, gate of a diode-connected unit nfet_01v8
-*            w=2.25 l=0.15 nf=1 carrying 50 uA; each sink is 24 units
-* vdd, vss   supply and ground
+* The sink bias vbf is the gate of a diode-connected unit nfet_01v8 of
+* w=2.25 l=0.15 at 50 uA in the bias block; each sink is 24 exact copies of
+* that unit, because a wider finger shifts its threshold and the ratio.
 
 .subckt kazbandi_buffer dp dn outp outn vbf vdd vss
 

@@ -1,3 +1,4 @@
+* Kazbandi bias block bench
 * ------------------------------------------------------------------------------
 * bias.sp    Mirror bias block bench with one pair half
 * ------------------------------------------------------------------------------
@@ -30,7 +31,7 @@ Vpair vdd d1 0
 
 * one 24-unit follower sink
 Vsink vdd dsk 0.75
-XMS dsk vbf 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMS dsk vbf 0 0 sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24 ad=7.83 as=8.4825 pd=60.96 ps=66.04
 
 * loop kick
 Ikick 0 vg pwl(0 0 5u 0 5.001u 10u)

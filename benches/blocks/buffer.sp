@@ -1,3 +1,4 @@
+* Kazbandi output buffer block bench
 * ------------------------------------------------------------------------------
 * buffer.sp    Block bench of the differential output buffer
 * ------------------------------------------------------------------------------
@@ -11,7 +12,6 @@
 .param code=0
 .param amp=0
 .param fin=2.45g
-.include ../../spice/kazbandi_buffer.spice
 
 * supplies
 * The buffer has its own source so that its current is read alone.
@@ -25,7 +25,7 @@ Rcode nc 0 1meg
 * sink bias reference
 Iref vdd vbf 50u
 Rref vdd vbf 1meg
-XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1
+XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 + ad=0.3625 as=0.3625 pd=3.08 ps=3.08    $ one sink unit
 
 * tank-like source
