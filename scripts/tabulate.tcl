@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# tabulate.tcl    Table of figures from signoff values files
+# ------------------------------------------------------------------------------
+# Usage: tclsh scripts/tabulate.tcl ROW[,ROW...] values.csv [values.csv ...]
+# Prints one line for each place (corner and code) and one column for each
+# row named, from the values.csv files that signoff sim and signoff run
+# leave. A row missing at a place prints as "-"; a missing file fails.
+
+source [file join [file dirname [info script]] rf.tcl]
+
+proc read_values {path} {
+    if {![file exists $path]} {
+        error "values file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the values header"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ","]
+        if {[llength $fields] != 5} {
+            error "$path: garbled line \"$line\""
+        }
+        lassign $fields row where value
+        if {$value ne ""} {
+            dict set values $row $where [rf::number $value "$row at $where"]
+        }
+    }
+    return $values
+}
+
+rf::main tabulate {
+    if {[llength $argv] < 2} {
+        error "usage: tabulate.tcl ROW\[,ROW...\] values.csv ..."
+    }
+    set rows [split [lindex $argv 0] ","]
+    set values {}
+    foreach path [lrange $argv 1 end] {
+        set values [dict merge $values [read_values $path]]
+    }
+
+    set places {}
+    foreach row $rows {
+        if {[dict exists $values $row]} {
+            foreach where [dict keys [dict get $values $row]] {
+                if {$where ni $places} {
+                    lappend places $where
+                }
+            }
+        }
+    }
+    if {[llength $places] == 0} {
+        error "none of the rows $rows has a value"
+    }
+
+    puts [format "%-26s" place][join [lmap row $rows {format "%20s" $row}] ""]
+    foreach where $places {
+        set line [format "%-26s" $where]
+        foreach row $rows {
+            if {[dict exists $values $row $where]} {
+                append line [format "%20.3f" [dict get $values $row $where]]
+            } else {
+                append line [format "%20s" -]
+            }
+        }
+        puts $line
+    }
+}
