@@ -11,7 +11,7 @@ BLOCKS    := benches/blocks/blocks.toml
 SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold
 CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
 
-.PHONY: all sim test signoff blocks headroom crossings plots clean
+.PHONY: all sim test signoff blocks headroom cmkick crossings plots clean
 
 all: test sim
 
@@ -50,6 +50,12 @@ headroom: | build
 	@for corner in ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CROSSINGS) headroom --corner $$corner --schematic --out build/headroom/$$corner \
 	    | grep "^headroom $$corner" | tr ',' '\n' || exit 1; \
+	done
+
+cmkick: | build
+	@for corner in ff_cold tt; do \
+	  $(SIGNOFF) sim $(CROSSINGS) cmkick --corner $$corner --out build/cmkick/$$corner \
+	    | grep "^cmkick $$corner" || exit 1; \
 	done
 
 crossings: | build

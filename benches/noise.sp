@@ -5,7 +5,8 @@
 * The source and the output termination are noiseless, so the input-referred
 * noise holds the amplifier's alone and F = 1 + Sin/(4 k 290 K 100 ohm) keeps
 * the standard 290 K source at every corner temperature. The two controlled
-* sources are an ideal balun, a measurement fixture.
+* sources are an ideal balun, a measurement fixture. A second run with the
+* well estimate's resistors noiseless gives the wells' share of the NF.
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 50u
@@ -27,10 +28,15 @@ Rload   outp outn 100 noisy=0
 
 .control
 set num_threads=1
-noise v(outp,outn) Vsrc lin 41 2.35e9 2.55e9
-setplot noise1
 set wr_singlescale
 set wr_vecnames
+noise v(outp,outn) Vsrc lin 41 2.35e9 2.55e9
+setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+alterparam well_noise = 0
+reset
+noise v(outp,outn) Vsrc lin 41 2.35e9 2.55e9
+setplot noise3
+wrdata noise_quiet_wells.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -4,25 +4,37 @@
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
-# The reference is 4 k 290 K Rs at every corner, so SIGNOFF_TEMP is
-# deliberately not read here.
-rf::main noise.tcl {
-    set options [rf::options $argv {rs 100}]
-    set centre [rf::band_centre [rf::env SIGNOFF_CODE]]
-    set table [rf::read_data [rf::run_file noise.dat]]
+# Input-referred density at the centre; the noise power is interpolated,
+# not its root
+proc centre_density {name centre} {
+    set table [rf::read_data [rf::run_file $name]]
     set frequencies [rf::scale $table frequency]
     set inoise [rf::column $table inoise_spectrum]
     rf::column $table onoise_spectrum
-
-    # Interpolate the noise power, not its root
     set power {}
     foreach value $inoise {
         if {$value < 0.0} {
-            error "inoise_spectrum is negative ($value)"
+            error "inoise_spectrum is negative ($value) in $name"
         }
         lappend power [expr {$value * $value}]
     }
-    set density [expr {sqrt([rf::interp $frequencies $power $centre])}]
+    return [expr {sqrt([rf::interp $frequencies $power $centre])}]
+}
 
-    rf::figure nf_db [rf::noise_figure_db $density [dict get $options rs]]
+# The reference is 4 k 290 K Rs at every corner, so SIGNOFF_TEMP is
+# deliberately not read here. With -wells 1, a second run whose well
+# estimate is noiseless (noise_quiet_wells.dat) gives well_noise_db, the
+# wells' share of the NF.
+rf::main noise.tcl {
+    set options [rf::options $argv {rs 100 wells 0}]
+    set rs [dict get $options rs]
+    set centre [rf::band_centre [rf::env SIGNOFF_CODE]]
+    set nf [rf::noise_figure_db [centre_density noise.dat $centre] $rs]
+    rf::figure nf_db $nf
+
+    if {[dict get $options wells] != 0} {
+        set density [centre_density noise_quiet_wells.dat $centre]
+        set nf_quiet [rf::noise_figure_db $density $rs]
+        rf::figure well_noise_db [expr {$nf - $nf_quiet}]
+    }
 }

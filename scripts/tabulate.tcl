@@ -8,7 +8,7 @@
 
 source [file join [file dirname [info script]] rf.tcl]
 
-proc read_values {path} {
+proc read_values {path values} {
     if {![file exists $path]} {
         error "values file $path is missing"
     }
@@ -18,7 +18,6 @@ proc read_values {path} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the values header"
     }
-    set values {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ","]
         if {[llength $fields] != 5} {
@@ -39,7 +38,7 @@ rf::main tabulate {
     set rows [split [lindex $argv 0] ","]
     set values {}
     foreach path [lrange $argv 1 end] {
-        set values [dict merge $values [read_values $path]]
+        set values [read_values $path $values]
     }
 
     set places {}

@@ -26,6 +26,10 @@
 *                           parallel: 270 ohm
 *   deep n-well contact     2200 ohm/sq over about 1/20 sq: 110 ohm
 * At 1.8 V of reverse bias the island's junction is about 110 fF.
+*
+* well_noise switches the thermal noise of the estimate's resistors, so the
+* noise bench can give the share of the noise figure that the wells take.
+.param well_noise = 1
 
 .subckt well_estimate pw vdd vss rspread=270 area=342 perim=107 dnw_area=600 dnw_perim=100 rdnw=110 vr=1.8 vdnw=1.8
 .param c_well = {area*sw_pw_dnw_cj*1e-12*pow(1+vr/0.58758, -0.33982)
@@ -34,12 +38,12 @@
 +              + dnw_perim*8.1664e-16*sw_func_dnw_sub_cj*pow(1+vdnw/0.5348, -0.20024)}
 
 * spreading resistance under the devices
-Rspread  pw  k    {rspread}
+Rspread  pw  k    {rspread} noisy={well_noise}
 
 * p-well to deep n-well junction
 Cwell    k   d    {c_well}
 
 * deep n-well ring contact and its junction to the substrate
-Rdnw     d   vdd  {rdnw}
+Rdnw     d   vdd  {rdnw} noisy={well_noise}
 Cdnw     d   vss  {c_dnw}
 .ends well_estimate

@@ -134,6 +134,42 @@ test noise-lone-resistor-no-dtemp {without dtemp the resistor follows the corner
     support::near "onoise^2 at 85 C" $density [expr {4.0 * $boltzmann * 358.15 * 50.0}] 0.004e-19
 } -result {}
 
+# ------------------------------------------------------------------------------
+# Share of the well estimate
+# ------------------------------------------------------------------------------
+
+# noise.dat at F = 3 and noise_quiet_wells.dat at F = 2: the wells' share is
+# 10 log10(3/2) = 1.761 dB, and it must not come out with the sign swapped
+proc well_pair {name} {
+    set reference [expr {4.0 * $::boltzmann * 290.0 * 100.0}]
+    set folder [flat_noise $name [expr {sqrt(2.0 * $reference)}]]
+    set rows {}
+    foreach f {2.0e9 2.5e9 3.0e9} {
+        lappend rows [list $f [expr {sqrt($reference)}] 1e-9]
+    }
+    support::write_data [file join $folder noise_quiet_wells.dat] \
+            {frequency inoise_spectrum onoise_spectrum} $rows
+    return $folder
+}
+
+test noise-well-share {-wells 1 gives the NF less the NF with quiet wells} -body {
+    set result [support::run_post noise [well_pair wells] {CODE 0} {-wells 1}]
+    support::report \
+            [support::near nf_db [support::figure $result nf_db] [expr {10.0 * log10(3.0)}] 1e-4] \
+            [support::near well_noise_db [support::figure $result well_noise_db] \
+                    [expr {10.0 * log10(1.5)}] 1e-4]
+} -result {}
+
+test noise-well-share-off {without -wells there is no well_noise_db figure} -body {
+    set result [support::run_post noise [well_pair wells_off] {CODE 0}]
+    dict exists [dict get $result figures] well_noise_db
+} -result 0
+
+test noise-well-share-missing {-wells 1 with no noise_quiet_wells.dat fails} -body {
+    set folder [flat_noise wells_missing 1e-9]
+    support::failure [support::run_post noise $folder {CODE 0} {-wells 1}]
+} -result {1 1}
+
 if {![info exists ::support::driver]} {
     tcltest::cleanupTests
     support::remove_scratch
