@@ -10,12 +10,12 @@
 .subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
 
 * gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
-XLgp  inp  gip  lumped_inductor l=9n
-XLgn  inn  gin  lumped_inductor l=9n
+XLgp  inp  gip  lumped_inductor l=7n
+XLgn  inn  gin  lumped_inductor l=7n
 
 * source inductors, Ls sets the 50 ohm real part
-XLsp  sp   vss  lumped_inductor l=0.7n
-XLsn  sn   vss  lumped_inductor l=0.7n
+XLsp  sp   vss  lumped_inductor l=0.85n
+XLsn  sn   vss  lumped_inductor l=0.85n
 
 * load inductors, 2.7 nH keeps the tank's C near 1.3 pF a side
 XLdp  vdd  dp   lumped_inductor l=2.7n

@@ -14,8 +14,8 @@
 .subckt kazbandi_pair inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vss
 
 * coupling capacitors
-* 4 pF is about 8 times the gate capacitance, so it costs little gain; the
-* input resonance takes Cc, Cgs and the Miller Cgd in series
+* 3.9 pF is about 6 times the gate capacitance, so it costs little gain; the
+* input resonance takes Cc in series with Cgs, Cex and the Miller Cgd
 XCcp  inp gp  sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XCcn  inn gn  sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
@@ -24,10 +24,17 @@ XRgp  vg  gp  vss sky130_fd_pr__res_high_po_0p35 l=20   ; 21 kohm, far above the
 XRgn  vg  gn  vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * input devices
-* 2.0 mA a side at 10.3 GHz effective fT (Cgs plus Miller Cgd) sets Ls near
-* 0.7 nH for a 50 ohm real part; moderate inversion keeps gm/Id near 15
+* 2.0 mA a side in moderate inversion keeps gm/Id near 15; the effective fT
+* of about 8 GHz (Cgs, Cex and the Miller Cgd) sets Ls near 0.85 nH for the
+* 50 ohm real part, with the inductors' own loss
 XM1   xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
 XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
+
+* gate-source capacitors
+* 150 fF beside Cgs lowers the input Q, so the gate swings less for the same
+* input: IIP3 gains 1.5 dB and compression 0.2 dB for 0.3 dB of NF
+XCxp  gp  sp  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCxn  gn  sn  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * cascodes, same size as the inputs, so M1's Miller gain stays near 2
 XM3   dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
