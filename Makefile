@@ -45,6 +45,7 @@ blocks: | build
 	      | grep "^$$bench $$corner" || exit 1; \
 	  done; \
 	done
+	@$(SIGNOFF) sim $(BLOCKS) pair_cin --corner tt --out build/blocks/pair_cin | grep "^pair_cin tt"
 
 headroom: | build
 	@for corner in ss_cold ff_cold; do \

@@ -25,7 +25,7 @@ XRgn  vg  gn  vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * input devices
 * 2.0 mA a side in moderate inversion keeps gm/Id near 15; the effective fT
-* of about 8 GHz (Cgs, Cex and the Miller Cgd) sets Ls near 0.85 nH for the
+* of about 7 GHz (Cgs, Cex and the Miller Cgd) sets Ls near 0.85 nH for the
 * 50 ohm real part, with the inductors' own loss
 XM1   xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
 XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
