@@ -7,7 +7,7 @@
 # values.csv of a signoff run) and writes the table between the results
 # markers of README, with RUN as the sentence that names the run.
 
-source [file join [file dirname [file normalize [info script]]] rf.tcl]
+source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 set corners {tt ss_cold ss_hot ff_cold}
 
@@ -42,24 +42,12 @@ proc spec_rows {path} {
     return $rows
 }
 
-proc read_values {path} {
-    if {![file exists $path]} {
-        error "values file $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not start with the values header"
-    }
+# row -> list of {corner value netlist}
+proc values_by_row {path} {
     set values {}
-    foreach line [lrange $lines 1 end] {
-        lassign [split $line ","] row where value unit netlist
-        if {$value eq ""} {
-            continue
-        }
-        set corner [lindex [split $where " "] 0]
-        dict lappend values $row [list $corner [rf::number $value "$row at $where"] $netlist]
+    foreach record [read_values $path] {
+        lassign $record row where value netlist
+        dict lappend values $row [list [lindex [split $where " "] 0] $value $netlist]
     }
     return $values
 }
@@ -86,7 +74,7 @@ rf::main results_table.tcl {
     if {$readme eq ""} {
         error "usage: results_table.tcl VALUES RUN README"
     }
-    set values [read_values $values_path]
+    set values [values_by_row $values_path]
     set rows [concat [spec_rows signoff/kazbandi.limits.toml] [spec_rows signoff/kazbandi.toml]]
 
     set table [list "$run" "" \

@@ -6,30 +6,7 @@
 # row named, from the values.csv files that signoff sim and signoff run
 # leave. A row missing at a place prints as "-"; a missing file fails.
 
-source [file join [file dirname [info script]] rf.tcl]
-
-proc read_values {path values} {
-    if {![file exists $path]} {
-        error "values file $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not start with the values header"
-    }
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ","]
-        if {[llength $fields] != 5} {
-            error "$path: garbled line \"$line\""
-        }
-        lassign $fields row where value
-        if {$value ne ""} {
-            dict set values $row $where [rf::number $value "$row at $where"]
-        }
-    }
-    return $values
-}
+source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 rf::main tabulate {
     if {[llength $argv] < 2} {
@@ -38,7 +15,10 @@ rf::main tabulate {
     set rows [split [lindex $argv 0] ","]
     set values {}
     foreach path [lrange $argv 1 end] {
-        set values [read_values $path $values]
+        foreach record [read_values $path] {
+            lassign $record row where value
+            dict set values $row $where $value
+        }
     }
 
     set places {}

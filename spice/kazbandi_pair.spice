@@ -27,8 +27,8 @@ XRgn  vg  gn  vss sky130_fd_pr__res_high_po_0p35 l=20
 * 2.0 mA a side in moderate inversion keeps gm/Id near 15; the effective fT
 * of about 7 GHz (Cgs, Cex and the Miller Cgd) sets Ls near 0.85 nH for the
 * 50 ohm real part, with the inductors' own loss
-XM1   xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
-XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
+XM1   xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
 
 * gate-source capacitors
 * 150 fF beside Cgs lowers the input Q, so the gate swings less for the same
@@ -37,8 +37,8 @@ XCxp  gp  sp  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XCxn  gn  sn  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * cascodes, same size as the inputs, so M1's Miller gain stays near 2
-XM3   dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
-XM4   dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
+XM3   dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+XM4   dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
 
 * body self-bias, R_SB
 * 21 kohm is far above the well's own impedance at RF, so the body is

@@ -11,7 +11,7 @@ Rcode nc 0 1meg
 
 Vd d 0 1.09
 Vg g 0 dc 0.69 ac 1
-XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370 ps=370
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
 
 .control
 set num_threads=1
