@@ -2,8 +2,8 @@
 Design review table
 ===================
 
-The plan was reviewed twice before the first cut, by reading it against the
-specification. Each finding below names the test or run that covers it in
+Two reviews of the plan, made before the first cut by reading it against the
+specification, found the cases below. Each finding below names the test or run that covers it in
 this design and what that run showed. Runs are signoff run of
 signoff/kazbandi.toml (all four sign-off corners) unless the row names a make
 target; every figure is from the schematic.
