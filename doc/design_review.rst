@@ -50,7 +50,7 @@ target; every figure is from the schematic.
    * - R7
      - Code 0 sits 1.0 to 1.2 dB below its peak at the slow corners.
      - high
-     - Each code fitted to the whole \|S21\|, units sized with area and edge capacitance, tank Q near 3.3.
+     - Each code fitted to the whole \|S21\|, units sized with area and edge capacitance, tank Q near 3.6.
      - sp bench: worst centre below peak 0.58 dB (ss_cold, code 3); ``make crossings``: 0.62 dB at ff with res and cap high.
    * - R8
      - The gain chain left out M1's Miller capacitance: S21 near 8.6 dB at ss_hot.

@@ -12,7 +12,7 @@
 * bit 0, one unit a side
 XC0p  dp  x0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 XC0n  dn  y0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
-XS0   x0 code0 y0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   ; 38 ohm, branch Q near 40
+XS0   x0 code0 y0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; 26 ohm, branch Q near 43
 XR0x  x0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 XR0y  y0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 
@@ -21,7 +21,7 @@ XC1pa dp  x1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 XC1pb dp  x1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 XC1na dn  y1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 XC1nb dn  y1  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
-XS1   x1 code1 y1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   ; 19 ohm, same branch Q as bit 0
+XS1   x1 code1 y1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06   ; 13 ohm, same branch Q as bit 0
 XR1x  x1  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 XR1y  y1  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 

@@ -10,9 +10,10 @@ Xarray dp dn code0 code1 vss kazbandi_cap_array
 
 * fixed tank capacitance, two MIMs turned opposite ways so each tank node
 * carries one bottom plate
-XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
 
-* de-Q resistor, about 400 ohm differential, sets the tank Q near 3.3
+* de-Q resistor, 394 ohm differential; with the inductor's own loss each side
+* sees about 150 ohm, a loaded Q near 3.6
 XRq   dp  dn  vss sky130_fd_pr__res_high_po_2p85 l=2.2
 .ends kazbandi_core

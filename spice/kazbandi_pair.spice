@@ -32,7 +32,8 @@ XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd
 
 * gate-source capacitors
 * 150 fF beside Cgs lowers the input Q, so the gate swings less for the same
-* input: IIP3 gains 1.5 dB and compression 0.2 dB for 0.3 dB of NF
+* input: IIP3 gains 1.2 dB and the worst compression 0.2 dB, for 0.3 dB of
+* NF at tt
 XCxp  gp  sp  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XCxn  gn  sn  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
