@@ -46,6 +46,7 @@ blocks: | build
 	  done; \
 	done
 	@$(SIGNOFF) sim $(BLOCKS) pair_cin --corner tt --out build/blocks/pair_cin | grep "^pair_cin tt"
+	@$(SIGNOFF) sim $(BLOCKS) passives --corner tt --out build/blocks/passives | grep "^passives tt" | tr "," "\n"
 
 headroom: | build
 	@for corner in ss_cold ff_cold; do \

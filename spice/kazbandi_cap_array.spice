@@ -12,7 +12,7 @@
 * bit 0, one unit a side
 XC0p  dp  x0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 XC0n  dn  y0  sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
-XS0   x0 code0 y0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; 26 ohm, branch Q near 43
+XS0   x0 code0 y0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32   ; 25 ohm, branch Q near 44
 XR0x  x0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 XR0y  y0  vss vss sky130_fd_pr__res_high_po_0p35 l=20
 
