@@ -26,7 +26,7 @@ target; every figure is from the schematic.
      - The input resonance left out the series Cc: S11 −6.4 dB at ff_cold, code 3.
      - high
      - Lg + Ls resonate Cc in series with Cgs, Cex and the Miller Cgd.
-     - sp bench, all codes: worst S11 −14.5 dB (ss_hot, code 0); −15.7 dB at ff_cold.
+     - sp bench, all codes: worst S11 −14.5 dB (ss_hot, code 0); −15.6 dB at ff_cold, code 3.
    * - R3
      - An instance temp=16.85 gives a 317 K source, and dtemp={16.85-temper} no noise.
      - medium
@@ -36,7 +36,7 @@ target; every figure is from the schematic.
      - The gate swing at −22 dBm is 50 to 57 mV, and the pair alone compresses 0.4 to 0.63 dB.
      - high
      - Pair and buffer budgeted together; Cex lowers the input Q (failure note 12).
-     - compression bench: worst gain change 0.47 dB (ss_cold and ff_cold); ``make crossings``: 0.48 dB at ff with res and cap high, 0.51 dB at tt, −20 °C.
+     - compression bench: worst gain change 0.52 dB (ss_cold); ``make crossings``: 0.52 dB at ff with res and cap high, 0.50 dB at tt, −20 °C.
    * - R5
      - Swapping the code bits moves the model error by only 0.6 dB.
      - medium
@@ -46,12 +46,12 @@ target; every figure is from the schematic.
      - A tail device makes the common mode unstable near 3 to 3.5 GHz.
      - high
      - No tail; each source has its own Ls, and the replica sets the current through vg.
-     - stability bench: least K of the differential and the 25 Ω common-mode two-ports from 0.1 to 10 GHz is 25.1 (ff_cold, code 0). ``make cmkick``: a 50 mV common-mode step with the transient benches' load (no common-mode termination) swings 3e-4 as much from 10 to 12 ns as from 2.5 to 4.5 ns at ff_cold, so it decays.
+     - stability bench: least K of the differential and the 25 Ω common-mode two-ports from 0.1 to 10 GHz is 25.9 (ff_cold, code 0). ``make cmkick``: a 50 mV common-mode step with the transient benches' load (no common-mode termination) swings 3e-4 as much from 10 to 12 ns as from 2.5 to 4.5 ns at ff_cold, so it decays.
    * - R7
      - Code 0 sits 1.0 to 1.2 dB below its peak at the slow corners.
      - high
      - Each code fitted to the whole \|S21\|, units sized with area and edge capacitance, tank Q near 3.6.
-     - sp bench: worst centre below peak 0.58 dB (ss_cold, code 3); ``make crossings``: 0.62 dB at ff with res and cap high.
+     - sp bench: worst centre below peak 0.42 dB (ss_cold, code 3); ``make crossings``: 0.45 dB at ff with res and cap high.
    * - R8
      - The gain chain left out M1's Miller capacitance: S21 near 8.6 dB at ss_hot.
      - high
@@ -66,4 +66,4 @@ target; every figure is from the schematic.
      - One body node for both devices of a pair makes the well's noise common mode, so the bench cannot see it.
      - medium
      - Each device has its own p-well island, R_SB and body port, each with its own estimate network; the noise bench reports the wells' share.
-     - Noise bench at tt and ss_hot, code 0, on a copy with the plan's shared wells (one body node and one network of twice the area for each pair): NF 2.51 and 3.33 dB, and well_noise_db read 0 at both, so the shared node hid the well noise completely. With separate islands the same runs give 2.53 and 3.30 dB, of which the wells take 0.033 and 0.041 dB; row well_noise_db (at most 0.2 dB) holds 0.02 to 0.04 dB at every corner. The share is smaller than the case's estimate of 0.2 dB, whose 500 Ω a side is nearly twice the planned spreading resistance of 270 Ω.
+     - Noise bench at tt and ss_hot, code 0, on a copy with the plan's shared wells (one body node and one network of twice the area for each pair): NF 2.51 and 3.33 dB, and well_noise_db read below 1e-6 dB at both, so the shared node hid the well noise completely. With separate islands the same runs give 2.53 and 3.30 dB, of which the wells take 0.033 and 0.041 dB; row well_noise_db (at most 0.2 dB) holds 0.02 to 0.04 dB at every corner. The share is smaller than the case's estimate of 0.2 dB, whose 500 Ω a side is nearly twice the planned spreading resistance of 270 Ω.

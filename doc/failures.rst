@@ -129,7 +129,8 @@ Three attempts were made at tt:
   the input Q and so the gate swing: −9.16 dBm before retuning. After
   retuning Lg (7 nH), Ls (0.85 nH) and the tank, the signoff run gave
   −9.45 dBm and a worst gain change of 0.47 dB, for 0.3 dB more NF at tt
-  and 0.5 dB more at ss_hot. This is the design now.
+  and 0.5 dB more at ss_hot. This is the design now; after the change of
+  failure 14 the signoff run gives −9.48 dBm and 0.52 dB.
 
 13. Fault patch made against the wrong base
 ===========================================
@@ -139,3 +140,12 @@ commit while the bias file had uncommitted changes, so it carried a stale
 hunk; patch refused it and the faults check failed with an error. The patch
 is now made from the working file, and signoff run shows the fault failing
 power_mw at 18.8 mW.
+
+14. Array switches sized for the first units
+============================================
+
+The switches were sized for units of about 80 fF (20 and 40 µm, 38 and
+19 Ω). When the units grew to 116 fF in the tank fit, the branch Q fell to
+about 30 by calculation, the least that the plan allows. The switches are
+now 30 and 60 µm, and the passives bench of ``make blocks`` gives 25 and
+13 Ω, a branch Q of 44 for each bit.
