@@ -25,8 +25,8 @@ Rcode nc 0 1meg
 * sink bias reference
 Iref vdd vbf 50u
 Rref vdd vbf 1meg
-XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
-+ ad=0.3625 as=0.3625 pd=3.08 ps=3.08    $ one sink unit
+XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1
++ ad=0.6525 as=0.6525 pd=5.08 ps=5.08    $ one sink unit
 
 * tank-like source
 Vsp sp 0 dc {vdd} ac 0.5 sin({vdd} {amp} {fin} 0 0 0)
