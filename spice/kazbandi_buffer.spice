@@ -13,13 +13,13 @@
 * The tie is direct: through a resistor the well junction would hold the
 * body near AC ground at 2.45 GHz and bring the body effect back.
 XMFp vdd dp outp outp sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4
-+ ad=6.38 as=9.57 pd=45.16 ps=67.74    $ gm against input capacitance optimum at 1.2 mA
++ ad=6.38 as=9.57 pd=45.16 ps=67.74    $ gain near 0.6 for about 90 fF of input a side
 XMFn vdd dn outn outn sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4
 + ad=6.38 as=9.57 pd=45.16 ps=67.74    $ matches XMFp
 
 * cross-driven sinks
 XMSp outp gp vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
-+ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ 24 bias units: 1.2 mA, short L for gm per fF
++ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ 24 bias units: 1.2 mA nominal, 1.37 mA at tt from its higher Vds
 XMSn outn gn vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
 + ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ matches XMSp
 
