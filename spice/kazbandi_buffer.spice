@@ -19,7 +19,7 @@ XMFn vdd dn outn outn sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4
 
 * cross-driven sinks
 XMSp outp gp vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
-+ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ 24 bias units: 1.2 mA nominal, 1.37 mA at tt from its higher Vds
++ ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ 24 bias units: 1.2 mA nominal, 1.3 mA at tt in the block bench
 XMSn outn gn vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24
 + ad=7.83 as=8.4825 pd=60.96 ps=66.04  $ matches XMSp
 
