@@ -70,10 +70,8 @@ crossings: | build
 	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,gain_change_db \
 	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,sp noise compression,build/crossings/$(b)-$(c)/spec/values.csv))
 
-plots: | build
-	$(SIGNOFF) sim $(CONFIG) sp --corner tt --out build/plots/sp > build/plots-sp.log 2>&1
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/plots/noise > build/plots-noise.log 2>&1
-	$(TCLSH) doc/plots/plot.tcl build/plots doc
+plots: sim
+	$(TCLSH) doc/plots/plot.tcl build/sim doc
 
 build:
 	@mkdir -p build
