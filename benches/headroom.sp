@@ -21,8 +21,8 @@ set num_threads=1
 save v(vdd) v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn)
 + v(xdut.xcore.xpair.xp) v(xdut.xcore.xpair.xn) v(xdut.vg) v(xdut.vbf)
 + v(xdut.xbias.x) v(xdut.xbias.y) v(xdut.xbias.nd) v(xdut.xbias.pg) v(xdut.xbias.pb)
-+ @m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xpair.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xpair.xm3a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm3r.msky130_fd_pr__nfet_01v8[vdsat]
@@ -34,10 +34,10 @@ tran 0.1n 200n
 let n = length(time) - 1
 
 * pair
-let m1   = v(xdut.xcore.xpair.xp)[n] - v(xdut.sp)[n] - abs(@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8[vdsat][n])
-let m2   = v(xdut.xcore.xpair.xn)[n] - v(xdut.sn)[n] - abs(@m.xdut.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8[vdsat][n])
-let m3   = v(xdut.dp)[n] - v(xdut.xcore.xpair.xp)[n] - abs(@m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat][n])
-let m4   = v(xdut.dn)[n] - v(xdut.xcore.xpair.xn)[n] - abs(@m.xdut.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vdsat][n])
+let m1   = v(xdut.xcore.xpair.xp)[n] - v(xdut.sp)[n] - abs(@m.xdut.xcore.xpair.xm1a.msky130_fd_pr__nfet_01v8[vdsat][n])
+let m2   = v(xdut.xcore.xpair.xn)[n] - v(xdut.sn)[n] - abs(@m.xdut.xcore.xpair.xm2a.msky130_fd_pr__nfet_01v8[vdsat][n])
+let m3   = v(xdut.dp)[n] - v(xdut.xcore.xpair.xp)[n] - abs(@m.xdut.xcore.xpair.xm3a.msky130_fd_pr__nfet_01v8[vdsat][n])
+let m4   = v(xdut.dn)[n] - v(xdut.xcore.xpair.xn)[n] - abs(@m.xdut.xcore.xpair.xm4a.msky130_fd_pr__nfet_01v8[vdsat][n])
 
 * buffer
 let mfp  = v(vdd)[n] - v(outp)[n] - abs(@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[vdsat][n])

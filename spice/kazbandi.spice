@@ -3,6 +3,8 @@
 * ------------------------------------------------------------------------------
 .include lumped_inductor.spice
 .include well_estimate.spice
+.include route_estimate.spice
+.include gate_estimate.spice
 .include kazbandi_core.spice
 .include kazbandi_buffer.spice
 .include kazbandi_bias.spice
@@ -10,19 +12,31 @@
 .subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
 
 * gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
-XLgp  inp  gip  lumped_inductor l=7n
-XLgn  inn  gin  lumped_inductor l=7n
+XLgp  inp  lgp  lumped_inductor l=7n
+XLgn  inn  lgn  lumped_inductor l=7n
 
 * source inductors, Ls sets the 50 ohm real part
-XLsp  sp   vss  lumped_inductor l=0.85n
-XLsn  sn   vss  lumped_inductor l=0.85n
+XLsp  lsp  vss  lumped_inductor l=0.85n
+XLsn  lsn  vss  lumped_inductor l=0.85n
 
 * load inductors, 2.7 nH keeps the tank's C near 1.3 pF a side
-XLdp  vdd  dp   lumped_inductor l=2.7n
-XLdn  vdd  dn   lumped_inductor l=2.7n
+XLdp  vdd  ldp  lumped_inductor l=2.7n
+XLdn  vdd  ldn  lumped_inductor l=2.7n
+
+* routes to the inductors
+XRTgp lgp  rgp  vss  route_estimate length=200
+XRTgn lgn  rgn  vss  route_estimate length=200
+XRTsp lsp  sp   vss  route_estimate length=100
+XRTsn lsn  sn   vss  route_estimate length=100
+XRTdp ldp  dp   vss  route_estimate length=200
+XRTdn ldn  dn   vss  route_estimate length=200
+
+* gate resistance of M1 and M2, at the core's input ports
+XRGp  rgp  gip  gate_estimate
+XRGn  rgn  gin  gate_estimate
 
 * drawn core
-Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vss kazbandi_core
+Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss kazbandi_core
 
 * well estimate, one network a p-well island
 * input wells sit at ground, cascode wells one Vgs below the supply

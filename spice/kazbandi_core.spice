@@ -4,16 +4,16 @@
 .include kazbandi_pair.spice
 .include kazbandi_cap_array.spice
 
-.subckt kazbandi_core inp inn sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vss
-Xpair  inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vss kazbandi_pair
-Xarray dp dn code0 code1 vss kazbandi_cap_array
+.subckt kazbandi_core inp inn sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss
+Xpair  inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vdd vss kazbandi_pair
+Xarray dp dn code0 code1 vdd vss kazbandi_cap_array
 
 * fixed tank capacitance, two MIMs turned opposite ways so each tank node
 * carries one bottom plate
-XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * de-Q resistor, 394 ohm differential; with the inductor's own loss each side
 * sees about 150 ohm, a loaded Q near 3.6
-XRq   dp  dn  vss sky130_fd_pr__res_high_po_2p85 l=2.2
+XRq   dp  dn  vdd sky130_fd_pr__res_high_po_2p85 l=2.6
 .ends kazbandi_core

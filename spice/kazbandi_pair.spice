@@ -7,28 +7,34 @@
 * The pair is pseudo-differential: each source reaches ground through its own
 * off-core Ls, and there is no tail device.
 *
-* Junction areas and perimeters follow the finger layout: 0.29 um of
-* diffusion between gates, full perimeter of each region as extraction
-* writes it. For 35 fingers of 10 um: 18 drain and 18 source regions.
+* Every device is drawn as two halves of 58 fingers of 3 um, the input pair
+* in common centroid. A finger contacted at one end gives about 495 ohm of
+* gate (see gate_estimate.spice), so 116 of them give about 4.3 ohm a side.
+* Junctions follow the finger layout: 0.29 um of diffusion between gates,
+* 29 drain and 30 source stripes a half, full perimeter of each stripe.
+* Every res_high_po is drawn over n-well inside the deep n-well ring, so its
+* body terminal is vdd.
 
-.subckt kazbandi_pair inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vss
+.subckt kazbandi_pair inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vdd vss
 
 * coupling capacitors
-* 3.9 pF is about 6 times the gate capacitance, so it costs little gain; the
-* input resonance takes Cc in series with Cgs, Cex and the Miller Cgd
-XCcp  inp gp  sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XCcn  inn gn  sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* Two 30 um units a side, 3.7 pF, about 6 times the gate capacitance. Top
+* plates face the gate, so the bottom plate's substrate load sits before Lg
+* ends, not on the gate.
+XCcp1 gp  inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcp2 gp  inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcn1 gn  inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcn2 gn  inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate bias
-XRgp  vg  gp  vss sky130_fd_pr__res_high_po_0p35 l=20   ; 21 kohm, far above the gate's 50 ohm match
-XRgn  vg  gn  vss sky130_fd_pr__res_high_po_0p35 l=20
+XRgp  vg  gp  vdd sky130_fd_pr__res_high_po_0p35 l=20    $ 21 kohm, far above the gate's 50 ohm match
+XRgn  vg  gn  vdd sky130_fd_pr__res_high_po_0p35 l=20
 
-* input devices
-* 2.0 mA a side in moderate inversion keeps gm/Id near 15; the effective fT
-* of about 7 GHz (Cgs, Cex and the Miller Cgd) sets Ls near 0.85 nH for the
-* 50 ohm real part, with the inductors' own loss
-XM1   xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
-XM2   xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+* input devices, halves a and b in ABBA order
+XM1a  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM1b  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM2a  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM2b  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
 
 * gate-source capacitors
 * 150 fF beside Cgs lowers the input Q, so the gate swings less for the same
@@ -38,16 +44,18 @@ XCxp  gp  sp  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XCxn  gn  sn  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * cascodes, same size as the inputs, so M1's Miller gain stays near 2
-XM3   dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
-XM4   dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44
+XM3a  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM3b  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM4a  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM4b  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
 
 * body self-bias, R_SB
 * 21 kohm is far above the well's own impedance at RF, so the body is
 * biased at its source at DC and left alone at RF
-XRb1  pw1 sp  vss sky130_fd_pr__res_high_po_0p35 l=20
-XRb2  pw2 sn  vss sky130_fd_pr__res_high_po_0p35 l=20
-XRb3  pw3 xp  vss sky130_fd_pr__res_high_po_0p35 l=20
-XRb4  pw4 xn  vss sky130_fd_pr__res_high_po_0p35 l=20
+XRb1  pw1 sp  vdd sky130_fd_pr__res_high_po_0p35 l=20
+XRb2  pw2 sn  vdd sky130_fd_pr__res_high_po_0p35 l=20
+XRb3  pw3 xp  vdd sky130_fd_pr__res_high_po_0p35 l=20
+XRb4  pw4 xn  vdd sky130_fd_pr__res_high_po_0p35 l=20
 
 * estimated wire load
 Cwgp  gp  vss 10f

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* gate_estimate.spice    Poly gate resistance of the input devices
+* ------------------------------------------------------------------------------
+* The kit's nfet_01v8 model has rgatemod = 0 and the extraction is
+* capacitance only, so neither gives the gate any resistance. This resistor
+* stands in for it at the core's input port, outside the core and its LVS.
+*
+* Each finger of M1 (and M2) is contacted at one end, so its own poly gives
+* R_sq W_f / (3 L), and its contact stack adds in series. Values from Magic's
+* sky130A extraction rules and the drawn finger:
+*
+*   poly sheet                48.2 ohm/sq
+*   finger                    3 um by 0.15 um, 116 fingers a device
+*   poly over the finger      48.2 x 3 / (3 x 0.15)       = 321.3 ohm
+*   poly contact              152 ohm
+*   local interconnect        one square at 12.8 ohm/sq   = 12.8 ohm
+*   mcon to the metal1 strap  9.3 ohm
+*   one finger                                              495.4 ohm
+*   device, fingers parallel  495.4 / 116                 = 4.27 ohm
+*
+* A resistor at the port carries the current of every capacitor on the gate
+* node, not just the device's, so it is scaled by (C_i / C_node)^2 with
+* C_i = Cgs + (1 + gm1/gm3) Cgd of the device and C_node all the
+* capacitance on the gate node. The share below is the largest of the
+* sign-off corners in the pair_cin bench.
+.param rg_device = {(48.2*3/(3*0.15) + 152 + 12.8 + 9.3)/116}
+.param rg_share  = 0.6
+.param rg_port   = {rg_device*rg_share}
+
+.subckt gate_estimate a b
+Rgate  a  b  {rg_port}
+.ends gate_estimate
