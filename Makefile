@@ -11,7 +11,7 @@ BLOCKS    := benches/blocks/blocks.toml
 SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold
 CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
 
-.PHONY: all sim test signoff blocks headroom cmkick crossings plots clean
+.PHONY: all sim test signoff blocks headroom cmkick crossings plots layout layout-png clean
 
 all: test sim
 
@@ -72,6 +72,22 @@ crossings: | build
 
 plots: sim
 	$(TCLSH) doc/plots/plot.tcl build/sim doc
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kazbandi_core.tcl </dev/null > draw.log 2>&1
+	@test -s build/layout/kazbandi_core.mag || (cat build/layout/draw.log; exit 1)
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/kazbandi_core.gds doc/kazbandi_core.png
 
 build:
 	@mkdir -p build

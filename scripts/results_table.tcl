@@ -1,15 +1,17 @@
 # ------------------------------------------------------------------------------
 # results_table.tcl    README results table from a signoff run
 # ------------------------------------------------------------------------------
-# Usage: tclsh scripts/results_table.tcl VALUES RUN README
+# Usage: tclsh scripts/results_table.tcl VALUES CORE_VALUES RUN README
 # Reads the spec rows of signoff/kazbandi.limits.toml and signoff/kazbandi.toml,
 # takes the worst value of each row at each corner from VALUES (the
-# values.csv of a signoff run) and writes the table between the results
-# markers of README, with RUN as the sentence that names the run.
+# values.csv of the whole circuit's signoff run), adds the drawn core's
+# row from CORE_VALUES under the name core_nf_db, and writes the table
+# between the results markers of README, with RUN as the sentence that
+# names the run. Each row's source is the netlist that signoff recorded.
 
 source [file join [file dirname [file normalize [info script]]] values.tcl]
 
-set corners {tt ss_cold ss_hot ff_cold}
+set corners {tt ss_cold ss_hot ff_cold ss_hot_rc_low}
 
 # [[spec]] tables of a TOML file: name, min, max, unit, stretch, about
 proc spec_rows {path} {
@@ -70,16 +72,25 @@ proc worst {row entries corner} {
 }
 
 rf::main results_table.tcl {
-    lassign $argv values_path run readme
+    lassign $argv values_path core_path run readme
     if {$readme eq ""} {
-        error "usage: results_table.tcl VALUES RUN README"
+        error "usage: results_table.tcl VALUES CORE_VALUES RUN README"
     }
     set values [values_by_row $values_path]
-    set rows [concat [spec_rows signoff/kazbandi.limits.toml] [spec_rows signoff/kazbandi.toml]]
+    set core [values_by_row $core_path]
+    if {[dict exists $core nf_db]} {
+        dict set values core_nf_db [dict get $core nf_db]
+    }
+    set core_rows {}
+    foreach row [spec_rows signoff/kazbandi_core.limits.toml] {
+        dict set row name core_[dict get $row name]
+        lappend core_rows $row
+    }
+    set rows [concat [spec_rows signoff/kazbandi.limits.toml] [spec_rows signoff/kazbandi.toml] $core_rows]
 
     set table [list "$run" "" \
-        "| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |" \
-        "|---|---|---|---|---|---|---|"]
+        "| Row | Limit | [join $::corners { | }] | Source |" \
+        "|[string repeat {---|} [expr {[llength $::corners] + 3}]]"]
     foreach row $rows {
         set name [dict get $row name]
         set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
@@ -92,7 +103,7 @@ rf::main results_table.tcl {
             append limit " (stretch)"
         }
         set cells {}
-        set source "not measured"
+        set sources {}
         foreach corner $::corners {
             set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
             set value [worst $row $entries $corner]
@@ -100,9 +111,14 @@ rf::main results_table.tcl {
                 lappend cells "-"
             } else {
                 lappend cells [format "%.2f" $value]
-                set source [lindex $entries 0 2]
+                foreach entry $entries {
+                    if {[lindex $entry 2] ni $sources} {
+                        lappend sources [lindex $entry 2]
+                    }
+                }
             }
         }
+        set source [expr {[llength $sources] ? [join $sources ", "] : "not measured"}]
         lappend table "| $name | $limit | [join $cells { | }] | $source |"
     }
 

@@ -12,8 +12,8 @@
 .subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
 
 * gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
-XLgp  inp  lgp  lumped_inductor l=7n
-XLgn  inn  lgn  lumped_inductor l=7n
+XLgp  inp  lgp  lumped_inductor l=6.6n
+XLgn  inn  lgn  lumped_inductor l=6.6n
 
 * source inductors, Ls sets the 50 ohm real part
 XLsp  lsp  vss  lumped_inductor l=0.85n

@@ -27,9 +27,4 @@ XS1   x1 code1 y1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 
 XR1x  x1  vss vdd sky130_fd_pr__res_high_po_0p35 l=20
 XR1y  y1  vss vdd sky130_fd_pr__res_high_po_0p35 l=20
 
-* estimated wire load
-Cwx0  x0  vss 3f
-Cwy0  y0  vss 3f
-Cwx1  x1  vss 5f
-Cwy1  y1  vss 5f
 .ends kazbandi_cap_array

@@ -10,8 +10,8 @@ Xarray dp dn code0 code1 vdd vss kazbandi_cap_array
 
 * fixed tank capacitance, two MIMs turned opposite ways so each tank node
 * carries one bottom plate
-XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * de-Q resistor, 394 ohm differential; with the inductor's own loss each side
 * sees about 150 ohm, a loaded Q near 3.6

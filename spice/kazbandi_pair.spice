@@ -10,7 +10,7 @@
 * Every device is drawn as two halves of 58 fingers of 3 um, the input pair
 * in common centroid. A finger contacted at one end gives about 495 ohm of
 * gate (see gate_estimate.spice), so 116 of them give about 4.3 ohm a side.
-* Junctions follow the finger layout: 0.29 um of diffusion between gates,
+* Junctions follow the finger layout: 0.33 um of diffusion between gates,
 * 29 drain and 30 source stripes a half, full perimeter of each stripe.
 * Every res_high_po is drawn over n-well inside the deep n-well ring, so its
 * body terminal is vdd.
@@ -31,10 +31,10 @@ XRgp  vg  gp  vdd sky130_fd_pr__res_high_po_0p35 l=20    $ 21 kohm, far above th
 XRgn  vg  gn  vdd sky130_fd_pr__res_high_po_0p35 l=20
 
 * input devices, halves a and b in ABBA order
-XM1a  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM1b  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM2a  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM2b  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM1a  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM1b  xp gp sp pw1 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM2a  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM2b  xn gn sn pw2 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
 
 * gate-source capacitors
 * 150 fF beside Cgs lowers the input Q, so the gate swings less for the same
@@ -44,10 +44,10 @@ XCxp  gp  sp  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 XCxn  gn  sn  sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 * cascodes, same size as the inputs, so M1's Miller gain stays near 2
-XM3a  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM3b  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM4a  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
-XM4b  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=25.23 as=26.1 pd=190.82 ps=197.4
+XM3a  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM3b  dp vcas xp pw3 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM4a  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
+XM4b  dn vcas xn pw4 sky130_fd_pr__nfet_01v8 w=174 l=0.15 nf=58 ad=28.71 as=29.58 pd=193.14 ps=199.72
 
 * body self-bias, R_SB
 * 21 kohm is far above the well's own impedance at RF, so the body is
@@ -57,11 +57,4 @@ XRb2  pw2 sn  vdd sky130_fd_pr__res_high_po_0p35 l=20
 XRb3  pw3 xp  vdd sky130_fd_pr__res_high_po_0p35 l=20
 XRb4  pw4 xn  vdd sky130_fd_pr__res_high_po_0p35 l=20
 
-* estimated wire load
-Cwgp  gp  vss 10f
-Cwgn  gn  vss 10f
-Cwxp  xp  vss 15f
-Cwxn  xn  vss 15f
-Cwsp  sp  vss 20f
-Cwsn  sn  vss 20f
 .ends kazbandi_pair
