@@ -8,10 +8,12 @@ CONFIG    := signoff/kazbandi.toml
 CROSSINGS := benches/crossings/crossings.toml
 BLOCKS    := benches/blocks/blocks.toml
 
-SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold
+SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_rc_low
 CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
+CROSSING_BENCHES := sp noise compression stability function startup
+HEADROOM_CORNERS := ss_cold ff_cold sf_cold_low_vdd fs_cold_low_vdd
 
-.PHONY: all sim test signoff blocks headroom cmkick crossings plots layout layout-png clean
+.PHONY: all sim test signoff blocks headroom cmkick crossings gate-split plots layout layout-png clean
 
 all: test sim
 
@@ -31,8 +33,9 @@ sim: | build
 # Sign-off, as CI runs it
 # ------------------------------------------------------------------------------
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/kazbandi_core.toml
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI
@@ -48,8 +51,10 @@ blocks: | build
 	@$(SIGNOFF) sim $(BLOCKS) pair_cin --corner tt --out build/blocks/pair_cin | grep "^pair_cin tt"
 	@$(SIGNOFF) sim $(BLOCKS) passives --corner tt --out build/blocks/passives | grep "^passives tt" | tr "," "\n"
 
+# Capacitance-only extraction leaves the operating point as it is, and the
+# device probes need the schematic's names, so headroom runs on the schematic.
 headroom: | build
-	@for corner in ss_cold ff_cold; do \
+	@for corner in $(HEADROOM_CORNERS); do \
 	  $(SIGNOFF) sim $(CROSSINGS) headroom --corner $$corner --schematic --out build/headroom/$$corner \
 	    | grep "^headroom $$corner" | tr ',' '\n' || exit 1; \
 	done
@@ -60,15 +65,34 @@ cmkick: | build
 	    | grep "^cmkick $$corner" || exit 1; \
 	done
 
-crossings: | build
+crossings: layout | build
 	@for corner in $(CROSSING_CORNERS); do \
-	  for bench in sp noise compression; do \
+	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	      > build/crossings-$$bench-$$corner.log 2>&1 || { cat build/crossings-$$bench-$$corner.log; exit 1; }; \
 	  done; \
 	done
-	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,gain_change_db \
-	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,sp noise compression,build/crossings/$(b)-$(c)/spec/values.csv))
+	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,gain_db,settle_us \
+	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)-$(c)/spec/values.csv))
+
+# The same gate resistance at the gates of M1 and M2 (a patched copy) and
+# scaled at the core's input port (the design), on the schematic at the
+# worst noise corner.
+GATE_SPLIT_VALUES := estimate 31
+
+gate-split: | build
+	@for value in $(GATE_SPLIT_VALUES); do \
+	  for place in port gates; do \
+	    copy=build/gate-split/$$place-$$value; rm -rf $$copy; mkdir -p $$copy; \
+	    tar cf - spice benches scripts signoff tests | tar xf - -C $$copy; \
+	    if [ $$place = gates ]; then patch -s -d $$copy -p1 < tests/cases/gate_resistance_at_gates.patch || exit 1; fi; \
+	    if [ $$value != estimate ]; then sed -i "s/^.param rg_device = .*/.param rg_device = $$value/" $$copy/spice/gate_estimate.spice; fi; \
+	    for bench in sp noise; do \
+	      (cd $$copy && $(SIGNOFF) sim signoff/kazbandi.toml $$bench --corner ss_hot_rc_low --schematic --out run-$$bench) \
+	        | grep "^$$bench ss_hot_rc_low code=0:" | sed "s/^/rg=$$value at the $$place: /" || exit 1; \
+	    done; \
+	  done; \
+	done
 
 plots: sim
 	$(TCLSH) doc/plots/plot.tcl build/sim doc

@@ -22,6 +22,8 @@ Cmix_p  outp 0    250f
 Cmix_n  outn 0    250f
 Rload   outp outn 100
 
+* The cascode sources are read by their names in the extracted core, because
+* signoff renames inner nets only for a drawn cell placed in the deck itself.
 .control
 set num_threads=1
 tran 1n 5u 0 2n uic
@@ -32,9 +34,9 @@ let vs_1  = v(xdut.sp)
 let vb_2  = v(xdut.pw2)
 let vs_2  = v(xdut.sn)
 let vb_3  = v(xdut.pw3)
-let vs_3  = v(xdut.xcore.xpair.xp)
+let vs_3  = v(xdut.xcore.xpair_xp)
 let vb_4  = v(xdut.pw4)
-let vs_4  = v(xdut.xcore.xpair.xn)
+let vs_4  = v(xdut.xcore.xpair_xn)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat i_m1 i_m2 vb_1 vs_1 vb_2 vs_2 vb_3 vs_3 vb_4 vs_4

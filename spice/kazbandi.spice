@@ -40,7 +40,7 @@ Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss kazbandi_c
 
 * well estimate, one network a p-well island
 * input wells sit at ground, cascode wells one Vgs below the supply
-Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
+Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd} area=452.68 perim=148.72 c_extracted=62f
 Xw2   pw2  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
 Xw3   pw3  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
 Xw4   pw4  vdd  vss  well_estimate vr=0.75   vdnw={vdd}

@@ -13,27 +13,39 @@
 * diodes), so they follow the process corner. The kit's diode models
 * themselves stalled the transient time step (see the failure notes).
 *
-* Planned geometry of one island (until the core is drawn), for a device of
-* 35 fingers of 10 um at a 0.44 um poly pitch, split in two common-centroid
-* halves:
-*   island active area      15.4 um x 10 um, with 3 um to the tap ring a side
-*   island (two halves)     area 2 x 10.7 x 16 = 342 um2, perimeter 2 x 53.4 = 107 um
-*   deep n-well share       area 600 um2, perimeter 100 um
+* Drawn geometry (layout/kazbandi_core.tcl, measured on the drawn core):
+*   island of M2, M3 or M4  two halves, 301.00 um2, perimeter 138.44 um
+*   island of M1            two halves with the row-end dummies,
+*                           452.68 um2, perimeter 148.72 um
+*   half-device island      28.98 um of fingers by 4.4 um between the tap
+*                           ring's long sides, 2.2 um from the middle of a
+*                           finger to the ring
 *   p-well sheet            4400 ohm/sq (Magic's sky130A extraction rules)
-*   spreading resistance    body current spread evenly under the fingers and
-*                           collected by taps on both long sides 8 um away:
-*                           4400 x (8 / 10.7) / 2 / 3 per half, halves in
-*                           parallel: 270 ohm
-*   deep n-well contact     2200 ohm/sq over about 1/20 sq: 110 ohm
-* At 1.8 V of reverse bias the island's junction is about 110 fF.
+*   spreading resistance    body current spread evenly over the island and
+*                           taken out at both long sides of the ring:
+*                           4400 x 4.4 / (12 x 28.98) = 55.7 ohm a half,
+*                           halves in parallel: 28 ohm
+*   deep n-well             9911 um2, perimeter 420.4 um, shared evenly by
+*                           the four islands' networks
+*   deep n-well contact     2200 ohm/sq, radial from an island (radius
+*                           9.8 um) to the ring 35.7 um away:
+*                           2200 / (2 pi) x ln(35.7 / 9.8) = 450 ohm
+*
+* Magic extracts each island's overlap with the deep n-well as a capacitor
+* straight to vdd (c_extracted: 62 fF for M1's island, 41 fF for the
+* others), so the junction behind the spreading resistance is the kit's
+* junction at its bias less that part. Magic's deep n-well to substrate
+* capacitance lands on the ideal supply in the benches, so the network's
+* own deep n-well junction is not counted twice.
 *
 * well_noise switches the thermal noise of the estimate's resistors, so the
 * noise bench can give the share of the noise figure that the wells take.
 .param well_noise = 1
 
-.subckt well_estimate pw vdd vss rspread=270 area=342 perim=107 dnw_area=600 dnw_perim=100 rdnw=110 vr=1.8 vdnw=1.8
+.subckt well_estimate pw vdd vss rspread=28 area=301 perim=138.44 c_extracted=41f dnw_area=2478 dnw_perim=105 rdnw=450 vr=1.8 vdnw=1.8
 .param c_well = {area*sw_pw_dnw_cj*1e-12*pow(1+vr/0.58758, -0.33982)
-+              + perim*3.743e-16*sw_func_pw_dnw_cj*pow(1+vr/0.5348, -0.23357)}
++              + perim*3.743e-16*sw_func_pw_dnw_cj*pow(1+vr/0.5348, -0.23357)
++              - c_extracted}
 .param c_dnw  = {dnw_area*sw_dnw_sub_cj*1e-12*pow(1+vdnw/0.5348, -0.49)
 +              + dnw_perim*8.1664e-16*sw_func_dnw_sub_cj*pow(1+vdnw/0.5348, -0.20024)}
 
