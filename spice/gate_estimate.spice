@@ -13,17 +13,22 @@
 *   finger                    3 um by 0.15 um, 116 fingers a device
 *   poly over the finger      48.2 x 3 / (3 x 0.15)       = 321.3 ohm
 *   poly contact              152 ohm
-*   local interconnect        one square at 12.8 ohm/sq   = 12.8 ohm
+*   local interconnect        none, the mcon sits on the contact
 *   mcon to the metal1 strap  9.3 ohm
-*   one finger                                              495.4 ohm
-*   device, fingers parallel  495.4 / 116                 = 4.27 ohm
+*   one finger                                              482.6 ohm
+*   fingers in parallel       482.6 / 116                 = 4.16 ohm
+*   metal1 straps             0.125 ohm/sq, 0.4 um by 27.6 um, fed at one
+*                             end, each carrying the 29 fingers on its side
+*                             of a half: 8.6 / 3 = 2.9 ohm a strap, four
+*                             straps a device in parallel = 0.72 ohm
+*   device                                                  4.88 ohm
 *
 * A resistor at the port carries the current of every capacitor on the gate
 * node, not just the device's, so it is scaled by (C_i / C_node)^2 with
 * C_i = Cgs + (1 + gm1/gm3) Cgd of the device and C_node all the
 * capacitance on the gate node. The share below is the largest of the
 * sign-off corners in the pair_cin bench.
-.param rg_device = {(48.2*3/(3*0.15) + 152 + 12.8 + 9.3)/116}
+.param rg_device = {(48.2*3/(3*0.15) + 152 + 9.3)/116 + 0.125*27.6/0.4/3/4}
 .param rg_share  = 0.6
 .param rg_port   = {rg_device*rg_share}
 

@@ -10,10 +10,10 @@ Xarray dp dn code0 code1 vdd vss kazbandi_cap_array
 
 * fixed tank capacitance, two MIMs turned opposite ways so each tank node
 * carries one bottom plate
-XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
-XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * de-Q resistor, 394 ohm differential; with the inductor's own loss each side
 * sees about 150 ohm, a loaded Q near 3.6
-XRq   dp  dn  vdd sky130_fd_pr__res_high_po_2p85 l=2.6
+XRq   dp  dn  vdd sky130_fd_pr__res_high_po_2p85 l=3.0
 .ends kazbandi_core

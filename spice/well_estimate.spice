@@ -32,11 +32,12 @@
 *                           2200 / (2 pi) x ln(35.7 / 9.8) = 450 ohm
 *
 * Magic extracts each island's overlap with the deep n-well as a capacitor
-* straight to vdd (c_extracted: 62 fF for M1's island, 41 fF for the
-* others), so the junction behind the spreading resistance is the kit's
-* junction at its bias less that part. Magic's deep n-well to substrate
-* capacitance lands on the ideal supply in the benches, so the network's
-* own deep n-well junction is not counted twice.
+* straight to vdd (c_extracted, from the extracted core: 61, 43, 41 and
+* 40 fF for the islands of M1 to M4), so the junction behind the spreading
+* resistance is the kit's junction at its bias less that part. Magic puts
+* the deep n-well's own junction to the substrate between vdd and vss,
+* which the benches' ideal supply shorts, so only this network's share of
+* it acts.
 *
 * well_noise switches the thermal noise of the estimate's resistors, so the
 * noise bench can give the share of the noise figure that the wells take.
