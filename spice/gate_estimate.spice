@@ -26,10 +26,13 @@
 * A resistor at the port carries the current of every capacitor on the gate
 * node, not just the device's, so it is scaled by (C_i / C_node)^2 with
 * C_i = Cgs + (1 + gm1/gm3) Cgd of the device and C_node all the
-* capacitance on the gate node. The share below is the largest of the
-* sign-off corners in the pair_cin bench.
+* capacitance on the gate node. The pair_cin bench gives 0.52 to 0.60 over
+* the five sign-off corners, the largest at ff_cold, with 10 fF of gate
+* wiring. The extracted gate node carries about 67 fF of wiring and
+* fringe besides Cc, which would lower the share to about 0.47, so the
+* value below overstates the gate resistance a little.
 .param rg_device = {(48.2*3/(3*0.15) + 152 + 9.3)/116 + 0.125*27.6/0.4/3/4}
-.param rg_share  = 0.6
+.param rg_share  = 0.61
 .param rg_port   = {rg_device*rg_share}
 
 .subckt gate_estimate a b

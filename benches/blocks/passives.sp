@@ -9,21 +9,25 @@
 Vcode nc 0 {code}
 Rcode nc 0 1meg
 
+* supply, for the resistors' bodies
+Vdd   vdd   0 {vdd}
+
 * capacitors
 Vcc   n_cc  0 dc 0 ac 1
-XCc   n_cc  0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCc1  n_cc  0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc2  n_cc  0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Vcx   n_cx  0 dc 0 ac 1
 XCx   n_cx  0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 Vct   n_ct  0 dc 0 ac 1
-XCt   n_ct  0 sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+XCt   n_ct  0 sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 Vcu   n_cu  0 dc 0 ac 1
 XCu   n_cu  0 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 
 * resistors
 Vrb   n_rb  0 dc 0.1
-XRb   n_rb  0 0 sky130_fd_pr__res_high_po_0p35 l=20
+XRb   n_rb  0 vdd sky130_fd_pr__res_high_po_0p35 l=20
 Vrq   n_rq  0 dc 0.1
-XRq   n_rq  0 0 sky130_fd_pr__res_high_po_2p85 l=2.2
+XRq   n_rq  0 vdd sky130_fd_pr__res_high_po_2p85 l=3.0
 
 * array switches, on
 Vgate g     0 {vdd}
