@@ -11,7 +11,7 @@ BLOCKS    := benches/blocks/blocks.toml
 SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_rc_low
 CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
 CROSSING_BENCHES := sp noise compression stability function startup
-HEADROOM_CORNERS := ss_cold ff_cold sf_cold_low_vdd fs_cold_low_vdd
+HEADROOM_CORNERS := $(SIGN_OFF_CORNERS) $(CROSSING_CORNERS) sf_cold_low_vdd fs_cold_low_vdd
 
 .PHONY: all sim test signoff blocks headroom cmkick crossings gate-split plots layout layout-png clean
 
