@@ -149,3 +149,85 @@ The switches were sized for units of about 80 fF (20 and 40 µm, 38 and
 about 30 by calculation, the least that the plan allows. The switches are
 now 30 and 60 µm, and the passives bench of ``make blocks`` gives 25 and
 13 Ω, a branch Q of 44 for each bit.
+
+15. Narrow fingers under the old replica
+========================================
+
+The input devices went from 35 fingers of 10 µm to 116 fingers of 3 µm to
+bring the gate resistance near 5 Ω a side. With the replica still of two
+10 µm fingers, the pair current fell and \|S21\| at tt fell from 14.1 to
+12.6 dB, with NF up from 2.5 to 3.0 dB (signoff sim of the sp and noise
+benches at tt). A narrow finger has another threshold, so a replica of
+other finger width no longer copies the pair. The replica now keeps M1's
+3 µm finger (six fingers), which restored 14.5 dB and 2.4 dB.
+
+16. Routes to the inductors on metal4
+=====================================
+
+The first route estimate planned 300 µm of 5 µm metal4 to each load and
+gate inductor and 150 µm to each source inductor. It took \|S21\| at tt
+from 14.3 to 12.3 dB and NF from 2.4 to 3.2 dB (sp and noise benches),
+because 2.8 Ω in series with each 2.7 nH load inductor halves its Q. The
+inductors are now planned beside the core, with 200 µm (load and gate)
+and 100 µm (source) routes of 10 µm metal5, 0.58 and 0.29 Ω, which cost
+about 0.3 dB of \|S21\| and 0.4 dB of NF at tt.
+
+17. Replica cascode headroom
+============================
+
+The replica cascode M3R had its drain on a diode-connected pfet sensor, so
+its Vds was Vgs(M3R) − Vsg(sensor) at any supply. That left 25 mV of
+Vds − Vdsat at ss_cold and put M3R in triode at sf, −20 °C, 1.62 V, where
+the replica then raised the pair current. The sensor was replaced by a
+fold. MPR sources reference units into the replica drain, MPC holds that
+node about 0.44 V below vdd, and the difference flows into vg against two
+fixed units. MPR and MP0 use L = 4 µm so that their ratio holds with only
+0.4 V across MPR. The bias block bench gives M3R 186 to 300 mV at the five
+sign-off corners, and ``make headroom`` at least 269 mV at the crossings
+and the sf and fs points. This replaces the margin of note 10.
+
+18. Tank and input match after extraction
+=========================================
+
+The first extracted core moved every tank peak down by about 4.5% (tt,
+code 0, from 2.565 to 2.455 GHz), so code 0 sat 1.49 dB below its peak at
+ss_hot, and S11 at ss_hot, code 0 rose to −8.7 dB (signoff sim of the sp
+bench). The drawn straps added about 150 fF on each tank node, of which
+71 fF was coupling from the cascode's drain bars to its source stripes.
+The fixed tank MIM was cut from 10.4 to 9.5 µm a side and Lg from 7 to
+6.6 nH. The straps were then redrawn (note 19), and the tank retuned again
+with a 9.9 µm fixed MIM and a de-Q resistor of 3.0 µm length.
+
+19. Strap parasitics of the first drawn core
+============================================
+
+In the first drawn core, the source and drain bars of every half ran as
+1.3 µm metal2 over the other terminal's stripes, and the gate straps
+covered the island's tap ring. The extraction gave 71 fF from dp to xp
+and from xp to sp on each side, and 85 fF on each gate node besides Cc.
+With it the worst NF was 4.07 dB and the worst \|S21\| 10.9 dB
+(ss_hot_rc_low, code 0). The bars are now 0.8 µm at the ends of the
+fingers, the generator's metal1 covers each stripe only under its own bar,
+and the gate straps are narrower and clear of the ring. The couplings fell
+to 29 fF and the gate node's wiring to 68 fF, and gp and gn now differ by
+under 2 fF.
+
+20. Gain margin at ss_hot_rc_low
+================================
+
+With the schematic repairs and the route and gate estimates in place, the
+worst \|S21\| was 10.9 dB at ss_hot_rc_low, code 0, before extraction. Two
+levers were tried on the sp bench there. A longer de-Q resistor (2.2 to
+2.6 µm) gave under 0.1 dB. More pair current, 2.3 mA a side instead of
+2.0, gave 0.95 dB of \|S21\| and 0.34 dB less NF at 13.4 mW at tt, within
+the 15 mW limit, and was kept. After extraction and the strap changes, a
+3.0 µm de-Q resistor gave another 0.9 dB there.
+
+21. Inner node names of the extracted core
+==========================================
+
+The start-up bench read the cascode sources as v(xdut.xcore.xpair.xp).
+With the extracted core that node is xdut.xcore.xpair_xp, and every
+start-up run failed with "no such vector". signoff renames inner nodes
+only under a drawn cell that the deck itself places, and the deck places
+the whole amplifier. The bench now reads the extracted names.
