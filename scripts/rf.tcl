@@ -210,6 +210,11 @@ proc rf::cabs {a} {
     return [expr {hypot($ar, $ai)}]
 }
 
+proc rf::conj {a} {
+    lassign $a ar ai
+    return [list $ar [expr {-$ai}]]
+}
+
 # ------------------------------------------------------------------------------
 # Decibels and interpolation
 # ------------------------------------------------------------------------------
@@ -379,6 +384,20 @@ proc rf::stability_k {two_port} {
     return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $ad * $ad) / (2.0 * $loop)}]
 }
 
+# Edwards-Sinsky mu of a two-port. mu > 1 alone shows unconditional
+# stability, where K > 1 also needs |Delta| < 1.
+proc rf::stability_mu {two_port} {
+    lassign [lindex $two_port 0] s11 s12
+    lassign [lindex $two_port 1] s21 s22
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s22 [cmul $delta [conj $s11]]]] + [cabs [cmul $s21 $s12]]}]
+    if {$denominator == 0.0} {
+        error "mu is undefined for a two-port with S22 = Delta*conj(S11) and S12*S21 = 0"
+    }
+    set a11 [cabs $s11]
+    return [expr {(1.0 - $a11 * $a11) / $denominator}]
+}
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
@@ -468,6 +487,17 @@ proc rf::dft {times values f t_from {window ""}} {
         set im_previous $im
     }
     return [list [expr {2.0 * $re_sum / $span}] [expr {2.0 * $im_sum / $span}]]
+}
+
+# Available power in dBm of a source of peak EMF amplitude behind a
+# resistance: |V|^2 / (8 R)
+proc rf::available_dbm {amplitude resistance} {
+    set amplitude [number $amplitude "source amplitude"]
+    set resistance [positive $resistance "source resistance"]
+    if {$amplitude == 0.0} {
+        error "source amplitude is zero at the measured frequency"
+    }
+    return [db10 [expr {$amplitude * $amplitude / (8.0 * $resistance) / 1e-3}]]
 }
 
 # Transducer gain 20 log10(2 |Vout| / |Vin|) with Vin the source EMF

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# stability.tcl    Least stability factor K of both modes
+# stability.tcl    Least stability factors K and mu of both modes
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
@@ -9,18 +9,26 @@ rf::main stability.tcl {
     set table [rf::read_data [rf::run_file stab.dat]]
     set frequencies [rf::scale $table frequency]
 
-    # K per frequency and mode
-    set k_dd {}
-    set k_cc {}
+    # K and mu per frequency and mode
+    foreach name {k_dd k_cc mu_dd mu_cc} {
+        set $name {}
+    }
     for {set row 0} {$row < [llength $frequencies]} {incr row} {
         set matrix [rf::four_port $table $row]
-        lappend k_dd [rf::stability_k [rf::mixed_mode $matrix dd]]
-        lappend k_cc [rf::stability_k [rf::mixed_mode $matrix cc]]
+        foreach mode {dd cc} {
+            set two_port [rf::mixed_mode $matrix $mode]
+            lappend k_$mode  [rf::stability_k $two_port]
+            lappend mu_$mode [rf::stability_mu $two_port]
+        }
     }
 
-    set k_dd_min [rf::worst_of min $k_dd]
-    set k_cc_min [rf::worst_of min $k_cc]
-    rf::figure k_min    [rf::worst_of min [list $k_dd_min $k_cc_min]]
-    rf::figure k_dd_min $k_dd_min
-    rf::figure k_cc_min $k_cc_min
+    foreach name {k_dd k_cc mu_dd mu_cc} {
+        set ${name}_min [rf::worst_of min [set $name]]
+    }
+    rf::figure k_min     [rf::worst_of min [list $k_dd_min $k_cc_min]]
+    rf::figure k_dd_min  $k_dd_min
+    rf::figure k_cc_min  $k_cc_min
+    rf::figure mu_min    [rf::worst_of min [list $mu_dd_min $mu_cc_min]]
+    rf::figure mu_dd_min $mu_dd_min
+    rf::figure mu_cc_min $mu_cc_min
 }

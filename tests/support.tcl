@@ -228,7 +228,7 @@ proc support::garble {source target row field value} {
 
 # Complex numbers from tcllib, independent of scripts/rf.tcl
 namespace eval support::c {
-    foreach {alias target} {add + sub - mul * div / mod mod exp exp} {
+    foreach {alias target} {add + sub - mul * div / mod mod exp exp conj conj} {
         interp alias {} ::support::c::$alias {} ::math::complexnumbers::$target
     }
 }
@@ -298,6 +298,17 @@ proc support::m2::k_factor {s} {
     return [expr {(1 - $m11**2 - $m22**2 + $md**2) / (2 * $loop)}]
 }
 
+# Edwards-Sinsky mu written out from its definition
+proc support::m2::mu_factor {s} {
+    lassign [lindex $s 0] s11 s12
+    lassign [lindex $s 1] s21 s22
+    set delta [::support::c::sub [::support::c::mul $s11 $s22] [::support::c::mul $s12 $s21]]
+    set m11 [::support::c::mod $s11]
+    set near [::support::c::mod [::support::c::sub $s22 [::support::c::mul $delta [::support::c::conj $s11]]]]
+    set loop [::support::c::mod [::support::c::mul $s21 $s12]]
+    return [expr {(1 - $m11**2) / ($near + $loop)}]
+}
+
 # ------------------------------------------------------------------------------
 # Comparisons
 # ------------------------------------------------------------------------------
@@ -359,6 +370,11 @@ proc support::tones {times components {offset 0.0}} {
         lappend values $sum
     }
     return $values
+}
+
+# Peak EMF of a source with the given available power (dBm) in 100 ohm
+proc support::emf {dbm} {
+    return [expr {sqrt(800.0 * 1e-3 * 10.0 ** ($dbm / 10.0))}]
 }
 
 # Rows from parallel columns

@@ -67,8 +67,8 @@ proc valid_inputs {script folder} {
             return noise.dat
         }
         compression {
-            sine_file [file join $folder comp_lo.dat] 0.01 5.0 2.45e9 12e-9
-            sine_file [file join $folder comp_hi.dat] 0.1 4.8 2.45e9 12e-9
+            sine_file [file join $folder comp_lo.dat] [support::emf -42] 5.0 2.45e9 12e-9
+            sine_file [file join $folder comp_hi.dat] [support::emf -22] 4.8 2.45e9 12e-9
             return {comp_lo.dat comp_hi.dat}
         }
         function {
@@ -89,10 +89,15 @@ proc valid_inputs {script folder} {
         }
         iip3 {
             set times [support::time_grid 110e-9 2e-12]
-            set vin [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
-            set vout [support::tones $times {{0.5 2.43e9} {0.5 2.47e9} {1e-3 2.39e9} {1e-3 2.51e9}}]
-            support::write_data [file join $folder iip3.dat] {time vin vout} [support::zip $times $vin $vout]
-            return iip3.dat
+            foreach file {iip3_low.dat iip3_high.dat} scale {1.0 2.0} {
+                set vin [support::tones $times [list [list [expr {0.01 * $scale}] 2.43e9] \
+                        [list [expr {0.01 * $scale}] 2.47e9]]]
+                set vout [support::tones $times [list [list [expr {0.05 * $scale}] 2.43e9] \
+                        [list [expr {0.05 * $scale}] 2.47e9] [list [expr {1e-4 * $scale ** 3}] 2.39e9] \
+                        [list [expr {1e-4 * $scale ** 3}] 2.51e9]]]
+                support::write_data [file join $folder $file] {time vin vout} [support::zip $times $vin $vout]
+            }
+            return {iip3_low.dat iip3_high.dat}
         }
     }
     error "no inputs for $script"
@@ -101,7 +106,7 @@ proc valid_inputs {script folder} {
 set environment {CODE 1 VDD 1.8 TEMP 27 CORNER tt}
 set arguments {
     sp {} stability {} noise {} compression {} function {} power {}
-    startup {-ramp 1e-6} iip3 {-pin -30}
+    startup {-ramp 1e-6} iip3 {-settle 10e-9}
 }
 
 # ------------------------------------------------------------------------------

@@ -158,6 +158,50 @@ test k-unilateral {K of a two-port with S12 = 0 is an error} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# mu
+# ------------------------------------------------------------------------------
+
+test mu-series-resistor {a series 50 ohm between 50 ohm ports has mu = 1} -body {
+    support::near mu [rf::stability_mu {{{0.3333333333 0} {0.6666666667 0}} {{0.6666666667 0} {0.3333333333 0}}}] 1.0 1e-8
+} -result {}
+
+test mu-matched-attenuator {a matched pad with |S21| = |S12| = 0.5 has mu = 1 / 0.25 = 4} -body {
+    support::near mu [rf::stability_mu {{{0 0} {0 0.5}} {{0.5 0} {0 0}}}] 4.0 1e-12
+} -result {}
+
+test mu-active {|S21| = 4, |S12| = 0.1 and S11 = S22 = 0.5 give mu = 0.75 / (|0.5 + 0.15 0.5| + 0.4)} -body {
+    support::near mu [rf::stability_mu {{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}}] [expr {0.75 / 0.975}] 1e-12
+} -result {}
+
+# S11 = j0.5: Delta = -0.2 + j0.25 and Delta conj(S11) = 0.125 + j0.1, so
+# mu = 0.75 / (|0.375 - j0.1| + 0.2); without the conjugate it reads 0.9004
+test mu-conjugate {S11 = j0.5, S22 = 0.5, S12 = 0.1 and S21 = 2 give mu = 1.2753} -body {
+    support::near mu [rf::stability_mu {{{0 0.5} {0.1 0}} {{2 0} {0.5 0}}}] \
+            [expr {0.75 / (hypot(0.375, 0.1) + 0.2)}] 1e-12
+} -result {}
+
+# S11 = 0.2, S22 = 0.4, S12 = S21 = 2: Delta = -3.92, K = 16.1664 / 8, and
+# mu = 0.96 / (0.4 + 3.92 0.2 + 4); with the ports swapped mu reads 0.1456
+test mu-k-above-one {K = 2.02 with |Delta| = 3.92 gives mu = 0.1852, below 1} -body {
+    set two_port {{{0.2 0} {2 0}} {{2 0} {0.4 0}}}
+    support::report \
+            [support::near K [rf::stability_k $two_port] [expr {16.1664 / 8.0}] 1e-12] \
+            [support::near mu [rf::stability_mu $two_port] [expr {0.96 / 5.184}] 1e-12] \
+            [support::near "mu against its definition" [rf::stability_mu $two_port] \
+                    [support::m2::mu_factor [lmap row $two_port {lmap x $row {support::c::new {*}$x}}]] 1e-12]
+} -result {}
+
+test mu-undefined {mu of a two-port with S22 = Delta conj(S11) and S12 S21 = 0 is an error} -body {
+    list [catch {rf::stability_mu {{{0 0} {0 0}} {{0 0} {0 0}}}}] \
+            [catch {rf::stability_mu {{{0.5 0} {0 0}} {{0 0} {0 0}}}}]
+} -result {1 1}
+
+test mu-garbled {a missing or non-numeric entry is an error} -body {
+    list [catch {rf::stability_mu {{{0.5 0} {0.1 0}} {{4 0}}}}] \
+            [catch {rf::stability_mu {{{0.5 x} {0.1 0}} {{4 0} {0.5 0}}}}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
 # Worst-of pick
 # ------------------------------------------------------------------------------
 
@@ -213,6 +257,14 @@ test tail-mean {mean of a ramp over the last 20 ns is its value 10 ns before the
     set times [support::time_grid 50e-9 0.1e-9]
     set values [lmap t $times {expr {1e-3 + 1e5 * $t}}]
     support::near mean [rf::tail_mean $times $values 20e-9] [expr {1e-3 + 1e5 * 40e-9}] 1e-12
+} -result {}
+
+test available-power {a 0.894 V peak EMF in 100 ohm is 0 dBm, and 10 times it 20 dBm; zero is an error} -body {
+    support::report \
+            [support::near "sqrt(0.8) V" [rf::available_dbm [expr {sqrt(0.8)}] 100] 0.0 1e-12] \
+            [support::near "10 sqrt(0.8) V" [rf::available_dbm [expr {-10.0 * sqrt(0.8)}] 100] 20.0 1e-12] \
+            [support::near "sqrt(0.4) V in 50 ohm" [rf::available_dbm [expr {sqrt(0.4)}] 50] 0.0 1e-12] \
+            [expr {[catch {rf::available_dbm 0 100}] && [catch {rf::available_dbm 1 0}] ? "" : "zero accepted"}]
 } -result {}
 
 test gain-factor {transducer gain is 20 log10(2 |Vout| / |Vin|)} -body {

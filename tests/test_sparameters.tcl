@@ -78,16 +78,18 @@ proc hand_sp {folder values centre} {
             below [expr {$peak - $gain}] peak_frequency $peak_frequency]
 }
 
-# Hand least K of each mode over the file's grid
+# Hand least K and mu of each mode over the file's grid
 proc hand_k {folder values} {
-    set k_dd Inf
-    set k_cc Inf
+    set least [dict create dd Inf cc Inf mu_dd Inf mu_cc Inf]
     foreach row [support::rows [file join $folder stab.dat]] {
         set f [lindex $row 0]
-        set k_dd [expr {min($k_dd, [support::m2::k_factor [half_circuit_s dd $f $values]])}]
-        set k_cc [expr {min($k_cc, [support::m2::k_factor [half_circuit_s cc $f $values]])}]
+        foreach mode {dd cc} {
+            set s [half_circuit_s $mode $f $values]
+            dict set least $mode [expr {min([dict get $least $mode], [support::m2::k_factor $s])}]
+            dict set least mu_$mode [expr {min([dict get $least mu_$mode], [support::m2::mu_factor $s])}]
+        }
     }
-    return [dict create dd $k_dd cc $k_cc]
+    return $least
 }
 
 # ------------------------------------------------------------------------------
@@ -148,7 +150,11 @@ test stability-dd-above-cc {k_min is the common-mode K when that is the lower} -
             [expr {[dict get $hand cc] < [dict get $hand dd] - 0.05 ? "" : "case does not have K_cc < K_dd"}] \
             [support::near k_dd_min [support::figure $result k_dd_min] [dict get $hand dd] 1e-4] \
             [support::near k_cc_min [support::figure $result k_cc_min] [dict get $hand cc] 1e-4] \
-            [support::near k_min [support::figure $result k_min] [dict get $hand cc] 1e-4]
+            [support::near k_min [support::figure $result k_min] [dict get $hand cc] 1e-4] \
+            [support::near mu_dd_min [support::figure $result mu_dd_min] [dict get $hand mu_dd] 1e-4] \
+            [support::near mu_cc_min [support::figure $result mu_cc_min] [dict get $hand mu_cc] 1e-4] \
+            [support::near mu_min [support::figure $result mu_min] \
+                    [expr {min([dict get $hand mu_dd], [dict get $hand mu_cc])}] 1e-4]
 } -result {}
 
 test stability-cc-above-dd {k_min is the differential K when that is the lower} -body {
@@ -159,7 +165,85 @@ test stability-cc-above-dd {k_min is the differential K when that is the lower} 
             [expr {[dict get $hand dd] < [dict get $hand cc] - 0.05 ? "" : "case does not have K_dd < K_cc"}] \
             [support::near k_dd_min [support::figure $result k_dd_min] [dict get $hand dd] 1e-4] \
             [support::near k_cc_min [support::figure $result k_cc_min] [dict get $hand cc] 1e-4] \
-            [support::near k_min [support::figure $result k_min] [dict get $hand dd] 1e-4]
+            [support::near k_min [support::figure $result k_min] [dict get $hand dd] 1e-4] \
+            [support::near mu_dd_min [support::figure $result mu_dd_min] [dict get $hand mu_dd] 1e-4] \
+            [support::near mu_cc_min [support::figure $result mu_cc_min] [dict get $hand mu_cc] 1e-4] \
+            [support::near mu_min [support::figure $result mu_min] \
+                    [expr {min([dict get $hand mu_dd], [dict get $hand mu_cc])}] 1e-4]
+} -result {}
+
+# ------------------------------------------------------------------------------
+# stability.tcl on chosen mode two-ports
+# ------------------------------------------------------------------------------
+
+# Four-port rows from one differential and one common-mode two-port per
+# frequency, without mode conversion: S(pa,pb) = S(na,nb) = (dd + cc) / 2
+# and S(pa,nb) = S(na,pb) = (cc - dd) / 2
+proc mode_rows {entries} {
+    set rows {}
+    foreach {f dd cc} $entries {
+        set row [list $f]
+        foreach i {1 2 3 4} {
+            foreach j {1 2 3 4} {
+                set a [expr {($i + 1) / 2 - 1}]
+                set b [expr {($j + 1) / 2 - 1}]
+                lassign [lindex $dd $a $b] dd_re dd_im
+                lassign [lindex $cc $a $b] cc_re cc_im
+                if {($i % 2) == ($j % 2)} {
+                    lappend row [expr {($dd_re + $cc_re) / 2.0}] [expr {($dd_im + $cc_im) / 2.0}]
+                } else {
+                    lappend row [expr {($cc_re - $dd_re) / 2.0}] [expr {($cc_im - $dd_im) / 2.0}]
+                }
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc run_modes {name entries} {
+    set folder [support::new_folder $name]
+    support::write_data [file join $folder stab.dat] [support::sparameter_names] [mode_rows $entries]
+    return [support::run_post stability $folder {CODE 0}]
+}
+
+# Two-ports with hand mu: matched pad 4, active 0.75 / 0.975, series
+# 50 ohm 1, and K = 2.02 with |Delta| = 3.92 at mu = 0.96 / 5.184
+set pad      {{{0 0} {0.5 0}} {{0.5 0} {0 0}}}
+set active   {{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}}
+set series   {{{0.3333333333 0} {0.6666666667 0}} {{0.6666666667 0} {0.3333333333 0}}}
+set unstable {{{0.2 0} {2 0}} {{2 0} {0.4 0}}}
+
+source [file join $::support::scripts rf.tcl]
+
+test stability-mode-rows {the mode rows give back their two-ports through rf::mixed_mode} -body {
+    set folder [support::new_folder mode_rows]
+    support::write_data [file join $folder stab.dat] [support::sparameter_names] \
+            [mode_rows [list 1e9 $active $pad]]
+    set matrix [rf::four_port [rf::read_data [file join $folder stab.dat]] 0]
+    support::digits [list [rf::mixed_mode $matrix dd] [rf::mixed_mode $matrix cc]]
+} -result {{{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}} {{{0 0} {0.5 0}} {{0.5 0} {0 0}}}}
+
+foreach {name entries dd cc} [list \
+        dd-lower-first [list 1e9 $active $pad 2e9 $series $pad] [expr {0.75 / 0.975}] 4.0 \
+        dd-lower-last  [list 1e9 $series $pad 2e9 $active $pad] [expr {0.75 / 0.975}] 4.0 \
+        cc-lower-first [list 1e9 $pad $active 2e9 $pad $series] 4.0 [expr {0.75 / 0.975}] \
+        cc-lower-last  [list 1e9 $pad $series 2e9 $pad $active] 4.0 [expr {0.75 / 0.975}]] {
+    test stability-mu-$name "mu_min is the least mu over frequency and mode, $name" -body {
+        set result [run_modes mu_$name $entries]
+        support::report \
+                [support::near mu_dd_min [support::figure $result mu_dd_min] $dd 1e-5] \
+                [support::near mu_cc_min [support::figure $result mu_cc_min] $cc 1e-5] \
+                [support::near mu_min [support::figure $result mu_min] [expr {min($dd, $cc)}] 1e-5]
+    } -result {}
+}
+
+test stability-mu-catches-delta {a mode with K = 2.02 but |Delta| = 3.92 reads k_min above 1 and mu_min below 1} -body {
+    set result [run_modes mu_delta [list 1e9 $pad $unstable 2e9 $pad $pad]]
+    support::report \
+            [support::near k_min [support::figure $result k_min] [expr {16.1664 / 8.0}] 1e-5] \
+            [support::near mu_cc_min [support::figure $result mu_cc_min] [expr {0.96 / 5.184}] 1e-5] \
+            [support::near mu_min [support::figure $result mu_min] [expr {0.96 / 5.184}] 1e-5]
 } -result {}
 
 if {![info exists ::support::driver]} {

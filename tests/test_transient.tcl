@@ -68,15 +68,21 @@ proc run_cubic_tone {folder a1 a3 amplitude file} {
             FREQ2 2.45e9 A1 $a1 A3 $a3 STOP 12n STEP 2p FILE $file] [list $file]
 }
 
-foreach {name a3 order} {compressive -20 {hi below lo} expansive 20 {hi above lo}} {
+# a1 = 5 with a3 = -80 or 80 puts the gain change near 0.5 dB at -22 dBm
+foreach {name a3 order} {compressive -80 {hi below lo} expansive 80 {hi above lo}} {
     test compression-$name "gain_change_db of a $name cubic, $order" -body {
         set folder [support::new_folder compression_$name]
-        run_cubic_tone $folder 5 $a3 0.01 comp_lo.dat
-        run_cubic_tone $folder 5 $a3 0.1 comp_hi.dat
+        set amplitude_lo [support::emf -42]
+        set amplitude_hi [support::emf -22]
+        run_cubic_tone $folder 5 $a3 $amplitude_lo comp_lo.dat
+        run_cubic_tone $folder 5 $a3 $amplitude_hi comp_hi.dat
         set result [support::run_post compression $folder]
-        set lo [hand_cubic_db 5 $a3 0.01]
-        set hi [hand_cubic_db 5 $a3 0.1]
+        set lo [hand_cubic_db 5 $a3 $amplitude_lo]
+        set hi [hand_cubic_db 5 $a3 $amplitude_hi]
         support::report \
+                [expr {abs($hi - $lo) > 0.3 ? "" : "case changes the gain too little"}] \
+                [support::near drive_lo_dbm [support::figure $result drive_lo_dbm] -42 0.002] \
+                [support::near drive_hi_dbm [support::figure $result drive_hi_dbm] -22 0.002] \
                 [support::near gain_lo_db [support::figure $result gain_lo_db] $lo 0.002] \
                 [support::near gain_hi_db [support::figure $result gain_hi_db] $hi 0.002] \
                 [support::near gain_change_db [support::figure $result gain_change_db] \
@@ -84,68 +90,190 @@ foreach {name a3 order} {compressive -20 {hi below lo} expansive 20 {hi above lo
     } -result {}
 }
 
+# Gain 5 at the low drive and 4.5 at the high drive, at the given drives
+proc compression_files {name drive_lo drive_hi} {
+    set folder [support::new_folder $name]
+    set times [support::time_grid 12e-9 2e-12]
+    foreach file {comp_lo.dat comp_hi.dat} drive [list $drive_lo $drive_hi] gain {5.0 4.5} {
+        set amplitude [support::emf $drive]
+        set vin [support::tones $times [list [list $amplitude 2.45e9 0.3]]]
+        set vout [support::tones $times [list [list [expr {$gain * $amplitude}] 2.45e9 2.0]]]
+        support::write_data [file join $folder $file] {time vin vout} [support::zip $times $vin $vout]
+    }
+    return $folder
+}
+
+test compression-drives-measured {drives off nominal but inside 0.2 dB read as measured} -body {
+    set result [support::run_post compression [compression_files compression_inside -42.15 -22.0]]
+    support::report \
+            [support::near drive_lo_dbm [support::figure $result drive_lo_dbm] -42.15 0.002] \
+            [support::near drive_hi_dbm [support::figure $result drive_hi_dbm] -22.0 0.002] \
+            [support::near gain_change_db [support::figure $result gain_change_db] \
+                    [expr {20.0 * log10(5.0 / 4.5)}] 0.002]
+} -result {}
+
+test compression-equal-drives {two runs at -42 dBm fail} -body {
+    support::failure [support::run_post compression [compression_files compression_equal -42 -42]]
+} -result {1 1}
+
+test compression-both-off {drives 20 dB apart but both 10 dB low or high fail} -body {
+    list [support::failure [support::run_post compression [compression_files compression_low -52 -32]]] \
+            [support::failure [support::run_post compression [compression_files compression_high -32 -12]]]
+} -result {{1 1} {1 1}}
+
+test compression-swapped {the high drive in the low run, or a high run 20 dB below the low one, fails} -body {
+    list [support::failure [support::run_post compression [compression_files compression_swapped -22 -42]]] \
+            [support::failure [support::run_post compression [compression_files compression_below -42 -62]]]
+} -result {{1 1} {1 1}}
+
+test compression-tolerance {a low drive 0.3 dB off, or a step of 20.3 or 19.7 dB, fails} -body {
+    lmap {drive_lo drive_hi} {-42.3 -22.3 -42.0 -21.7 -42.0 -22.3} {
+        support::failure [support::run_post compression \
+                [compression_files compression_tolerance $drive_lo $drive_hi]]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test compression-printed-nothing {a failed drive check prints no figure} -body {
+    set result [support::run_post compression [compression_files compression_silent -42 -42]]
+    list [expr {[dict get $result status] != 0}] [dict size [dict get $result figures]]
+} -result {1 0}
+
 # ------------------------------------------------------------------------------
 # iip3.tcl
 # ------------------------------------------------------------------------------
 
 # Two tones of amplitude A through a1 v + a3 v^3: each fundamental is
-# (a1 + 9/4 a3 A^2) A and each third-order product 3/4 |a3| A^3. The
-# per-tone power of an EMF of amplitude A in 100 ohm is A^2 / 800 ohm.
-test iip3-cubic {iip3_dbm of a memoryless cubic with a known intercept} -body {
-    set a1 5.0
-    set a3 -20.0
-    set amplitude 0.05
-    set folder [support::new_folder iip3_cubic]
-    support::ngspice_case cubic.sp $folder [list AMP1 $amplitude FREQ1 2.43e9 \
-            AMP2 $amplitude FREQ2 2.47e9 A1 $a1 A3 $a3 STOP 110n STEP 2p FILE iip3.dat] iip3.dat
-    set pin [expr {10.0 * log10($amplitude ** 2 / 800.0 / 1e-3)}]
-    set result [support::run_post iip3 $folder {} [list -pin $pin -settle 4e-9]]
+# (a1 + 9/4 a3 A^2) A and each third-order product 3/4 |a3| A^3
+proc hand_cubic_iip3 {a1 a3 dbm} {
+    set amplitude [support::emf $dbm]
     set fundamental [expr {abs($a1 + 2.25 * $a3 * $amplitude ** 2) * $amplitude}]
     set product [expr {0.75 * abs($a3) * $amplitude ** 3}]
-    set exact [expr {$pin + 10.0 * log10($fundamental / $product)}]
+    return [expr {$dbm + 10.0 * log10($fundamental / $product)}]
+}
+
+test iip3-cubic {iip3_dbm of a memoryless cubic at -35 and -30 dBm a tone} -body {
+    set a1 5.0
+    set a3 -20.0
+    set folder [support::new_folder iip3_cubic]
+    foreach file {iip3_low.dat iip3_high.dat} dbm {-35 -30} {
+        set amplitude [support::emf $dbm]
+        support::ngspice_case cubic.sp $folder [list AMP1 $amplitude FREQ1 2.43e9 \
+                AMP2 $amplitude FREQ2 2.47e9 A1 $a1 A3 $a3 STOP 110n STEP 2p FILE $file] $file
+    }
+    set result [support::run_post iip3 $folder {} {-settle 4e-9}]
     set intercept [expr {10.0 * log10(4.0 / 3.0 * abs($a1 / $a3) / 800.0 / 1e-3)}]
     support::report \
-            [support::near iip3_dbm [support::figure $result iip3_dbm] $exact 0.02] \
+            [support::near pin_low_dbm [support::figure $result pin_low_dbm] -35 0.002] \
+            [support::near pin_high_dbm [support::figure $result pin_high_dbm] -30 0.002] \
+            [support::near iip3_dbm [support::figure $result iip3_dbm] [hand_cubic_iip3 $a1 $a3 -35] 0.02] \
+            [support::near iip3_high_level_dbm [support::figure $result iip3_high_level_dbm] \
+                    [hand_cubic_iip3 $a1 $a3 -30] 0.02] \
             [support::near "iip3_dbm against the small-signal intercept" \
-                    [support::figure $result iip3_dbm] $intercept 0.2]
+                    [support::figure $result iip3_dbm] $intercept 0.2] \
+            [support::near im3_slope [support::figure $result im3_slope] 3.0 0.01]
 } -result {}
 
-# Fundamentals of 0.5 V; products 40 and 50 dB below on either side
-proc two_tone_file {name lower upper} {
+# Two levels, step dB apart, through gains of 5 at 2.43 GHz and 4 at
+# 2.47 GHz. At the low level the products are lower and upper dB below
+# the fundamental next to each; each then rises by its own slope. With
+# balance, the upper tone at the input is that many dB weaker.
+proc two_tone_files {name pin step lower upper {slope_lower 3.0} {slope_upper 3.0} {balance 0.0}} {
     set folder [support::new_folder $name]
-    set times [support::time_grid 150e-9 2e-12]
-    set vin [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
-    set vout [support::tones $times [list {0.5 2.43e9} {0.5 2.47e9 1.0} \
-            [list $lower 2.39e9 0.3] [list $upper 2.51e9 2.0]]]
-    support::write_data [file join $folder iip3.dat] {time vin vout} [support::zip $times $vin $vout]
+    set times [support::time_grid 110e-9 2e-12]
+    set base [support::emf $pin]
+    foreach file {iip3_low.dat iip3_high.dat} rise [list 0.0 $step] {
+        set amplitude [support::emf [expr {$pin + $rise}]]
+        set weaker [expr {$amplitude * 10.0 ** (-$balance / 20.0)}]
+        set vin [support::tones $times [list [list $amplitude 2.43e9] [list $weaker 2.47e9 0.5]]]
+        set vout [support::tones $times [list \
+                [list [expr {5.0 * $amplitude}] 2.43e9 1.0] [list [expr {4.0 * $amplitude}] 2.47e9 -1.0] \
+                [list [expr {5.0 * $base * 10.0 ** (($lower + $slope_lower * $rise) / 20.0)}] 2.39e9 0.3] \
+                [list [expr {4.0 * $base * 10.0 ** (($upper + $slope_upper * $rise) / 20.0)}] 2.51e9 2.0]]]
+        support::write_data [file join $folder $file] {time vin vout} [support::zip $times $vin $vout]
+    }
     return $folder
 }
 
-foreach {name lower upper worse} {lower-worse 5e-3 1.58114e-3 40 upper-worse 1.58114e-3 5e-3 40} {
+# At -35 dBm a tone, products 40 and 50 dB below put the worse side's
+# intercept at -15 dBm and the other's at -10 dBm
+foreach {name lower upper} {lower-worse -40 -50 upper-worse -50 -40} {
     test iip3-$name "the worse side sets iip3_dbm when the $name" -body {
-        set folder [two_tone_file iip3_$name $lower $upper]
-        set result [support::run_post iip3 $folder {} {-pin -30}]
+        set result [support::run_post iip3 [two_tone_files iip3_$name -35 5 $lower $upper]]
         support::report \
-                [support::near iip3_dbm [support::figure $result iip3_dbm] [expr {-30 + $worse / 2.0}] 0.02] \
-                [support::near im3_lo_dbc [support::figure $result im3_lo_dbc] \
-                        [expr {20 * log10($lower / 0.5)}] 0.05] \
-                [support::near im3_hi_dbc [support::figure $result im3_hi_dbc] \
-                        [expr {20 * log10($upper / 0.5)}] 0.05]
+                [support::near iip3_dbm [support::figure $result iip3_dbm] -15 0.01] \
+                [support::near iip3_high_level_dbm [support::figure $result iip3_high_level_dbm] -15 0.01] \
+                [support::near im3_lo_dbc [support::figure $result im3_lo_dbc] $lower 0.01] \
+                [support::near im3_hi_dbc [support::figure $result im3_hi_dbc] $upper 0.01]
     } -result {}
 }
 
-test iip3-pin-required {iip3.tcl fails without the input power} -body {
-    set folder [two_tone_file iip3_nopin 5e-3 5e-3]
-    support::failure [support::run_post iip3 $folder]
+test iip3-measured-input {levels of -33.7 and -27.7 dBm read as measured and move the intercept} -body {
+    set result [support::run_post iip3 [two_tone_files iip3_measured -33.7 6 -40 -40]]
+    support::report \
+            [support::near pin_low_dbm [support::figure $result pin_low_dbm] -33.7 0.002] \
+            [support::near pin_high_dbm [support::figure $result pin_high_dbm] -27.7 0.002] \
+            [support::near iip3_dbm [support::figure $result iip3_dbm] -13.7 0.01] \
+            [support::near im3_slope [support::figure $result im3_slope] 3.0 0.005]
+} -result {}
+
+# Slopes inside 3 +- 0.2 on both sides; the one further from 3 is printed.
+# Both sides meet at -15 dBm at the low level, and at the high level each
+# intercept moves by 5 (3 - slope) / 2 dB.
+foreach {name slope_lower slope_upper worse high_level} {
+    lower-further 3.15 2.95 3.15 -15.375
+    upper-further 3.05 2.85 2.85 -15.125
+} {
+    test iip3-slope-$name "im3_slope is the side further from 3 when the $name" -body {
+        set result [support::run_post iip3 [two_tone_files iip3_slope_$name -35 5 \
+                -40 -40 $slope_lower $slope_upper]]
+        support::report \
+                [support::near im3_slope [support::figure $result im3_slope] $worse 0.005] \
+                [support::near im3_slope_lo [support::figure $result im3_slope_lo] $slope_lower 0.005] \
+                [support::near im3_slope_hi [support::figure $result im3_slope_hi] $slope_upper 0.005] \
+                [support::near iip3_dbm [support::figure $result iip3_dbm] -15 0.005] \
+                [support::near iip3_high_level_dbm [support::figure $result iip3_high_level_dbm] \
+                        $high_level 0.005]
+    } -result {}
+}
+
+test iip3-slope-wrong {a slope outside 3 +- 0.2 on either side, or of 2 on both, fails} -body {
+    lmap {slope_lower slope_upper} {3.3 3.0 3.0 2.7 2.0 2.0 3.0 3.25} {
+        support::failure [support::run_post iip3 [two_tone_files iip3_slope_wrong -35 5 \
+                -40 -40 $slope_lower $slope_upper]]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test iip3-equal-levels {two runs at one level, or levels 2 dB apart, fail} -body {
+    list [support::failure [support::run_post iip3 [two_tone_files iip3_equal -35 0 -40 -40]]] \
+            [support::failure [support::run_post iip3 [two_tone_files iip3_close -35 2 -40 -40]]]
+} -result {{1 1} {1 1}}
+
+test iip3-tone-mean {tones 0.15 dB apart read as their mean in dB} -body {
+    set result [support::run_post iip3 [two_tone_files iip3_mean -35 5 -40 -40 3.0 3.0 0.15]]
+    support::report \
+            [support::near pin_low_dbm [support::figure $result pin_low_dbm] -35.075 0.002] \
+            [support::near pin_high_dbm [support::figure $result pin_high_dbm] -30.075 0.002] \
+            [support::near iip3_dbm [support::figure $result iip3_dbm] -15.075 0.005]
+} -result {}
+
+test iip3-unbalanced {tones 0.5 dB apart at the input fail} -body {
+    support::failure [support::run_post iip3 [two_tone_files iip3_unbalanced -35 5 \
+            -40 -40 3.0 3.0 0.5]]
 } -result {1 1}
 
-test iip3-short-window {less than 100 ns after the settle time fails} -body {
-    set folder [support::new_folder iip3_short]
-    set times [support::time_grid 90e-9 2e-12]
-    set values [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
-    support::write_data [file join $folder iip3.dat] {time vin vout} [support::zip $times $values $values]
-    support::failure [support::run_post iip3 $folder {} {-pin -30}]
+test iip3-pin-refused {the input level comes from vin, so a -pin option is refused} -body {
+    support::failure [support::run_post iip3 [two_tone_files iip3_pin -35 5 -40 -40] {} {-pin -30}]
 } -result {1 1}
+
+test iip3-short-window {less than 100 ns after the settle time in either run fails} -body {
+    lmap short {iip3_low.dat iip3_high.dat} {
+        set folder [two_tone_files iip3_short -35 5 -40 -40]
+        set times [support::time_grid 90e-9 2e-12]
+        set values [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
+        support::write_data [file join $folder $short] {time vin vout} [support::zip $times $values $values]
+        support::failure [support::run_post iip3 $folder]
+    }
+} -result {{1 1} {1 1}}
 
 # ------------------------------------------------------------------------------
 # power.tcl
