@@ -43,13 +43,11 @@ signoff: layout
 
 blocks: | build
 	@for corner in $(SIGN_OFF_CORNERS); do \
-	  for bench in buffer bias; do \
+	  for bench in buffer bias pair_cin passives; do \
 	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner --out build/blocks/$$bench-$$corner \
 	      | grep "^$$bench $$corner" || exit 1; \
 	  done; \
 	done
-	@$(SIGNOFF) sim $(BLOCKS) pair_cin --corner tt --out build/blocks/pair_cin | grep "^pair_cin tt"
-	@$(SIGNOFF) sim $(BLOCKS) passives --corner tt --out build/blocks/passives | grep "^passives tt" | tr "," "\n"
 
 # Capacitance-only extraction leaves the operating point as it is, and the
 # device probes need the schematic's names, so headroom runs on the schematic.

@@ -54,6 +54,25 @@ proc values_by_row {path} {
     return $values
 }
 
+# Source words of the table: signoff records a whole-circuit row as
+# schematic while any of its cells has no layout, and the buffer and bias
+# never get one, so the core's own layout key decides what the word means.
+proc source_words {config} {
+    set channel [open $config r]
+    set text [read $channel]
+    close $channel
+    set drawn 0
+    foreach block [split [string map {{[[cell]]} \x01} $text] \x01] {
+        if {[regexp {\nname\s*=\s*"kazbandi_core"} $block] && [regexp {\nlayout\s*=} $block]} {
+            set drawn 1
+        }
+    }
+    if {$drawn} {
+        return {schematic "extracted core, schematic buffer and bias" layout "extracted core"}
+    }
+    return {schematic "schematic" layout "extracted core"}
+}
+
 proc worst {row entries corner} {
     set picked {}
     foreach entry $entries {
@@ -87,6 +106,7 @@ rf::main results_table.tcl {
         lappend core_rows $row
     }
     set rows [concat [spec_rows signoff/kazbandi.limits.toml] [spec_rows signoff/kazbandi.toml] $core_rows]
+    set words [source_words signoff/kazbandi.toml]
 
     set table [list "$run" "" \
         "| Row | Limit | [join $::corners { | }] | Source |" \
@@ -112,8 +132,12 @@ rf::main results_table.tcl {
             } else {
                 lappend cells [format "%.2f" $value]
                 foreach entry $entries {
-                    if {[lindex $entry 2] ni $sources} {
-                        lappend sources [lindex $entry 2]
+                    set word [lindex $entry 2]
+                    if {[dict exists $words $word]} {
+                        set word [dict get $words $word]
+                    }
+                    if {$word ni $sources} {
+                        lappend sources $word
                     }
                 }
             }
