@@ -70,7 +70,7 @@ crossings: layout | build
 	      > build/crossings-$$bench-$$corner.log 2>&1 || { cat build/crossings-$$bench-$$corner.log; exit 1; }; \
 	  done; \
 	done
-	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,gain_db,settle_us \
+	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,function_db,startup_us \
 	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)-$(c)/spec/values.csv))
 
 # The same gate resistance at the gates of M1 and M2 (a patched copy) and
