@@ -69,7 +69,7 @@ targets ran on commit f171324 unless the row says otherwise.
      - One body node for both devices of a pair makes the well's noise common mode, so the bench cannot see it.
      - medium
      - Each device has its own p-well island, R_SB and body port, each with its own estimate network; the noise bench reports the wells' share.
-     - A noise run on a copy with shared wells (first whole circuit, commit 0526f85) read well_noise_db below 1e-6 dB. With separate islands, row well_noise_db (at most 0.2 dB) holds 0.005 to 0.013 dB at every corner with the drawn islands' 28 Ω of spreading resistance.
+     - On the first whole circuit, a noise run on a copy with shared wells read well_noise_db below 1e-6 dB. With separate islands, row well_noise_db (at most 0.2 dB) holds 0.005 to 0.013 dB at every corner with the drawn islands' 28 Ω of spreading resistance.
    * - D1
      - The worst NF is at ss, 1.62 V, 85 °C with res and cap low, outside the four corners.
      - high
@@ -89,7 +89,7 @@ targets ran on commit f171324 unless the row says otherwise.
      - Equal drives read a gain change of 0 dB and pass; IIP3 took its level from an option.
      - medium
      - compression.tcl checks the measured drives (−42 dBm, 20 dB step, 0.2 dB tolerance); iip3.tcl measures both levels, checks the IM3 slope (3 ± 0.2) and reports the lower level.
-     - Self-tests compression-equal-drives, compression-both-off, compression-swapped, compression-tolerance, iip3-slope-wrong, iip3-equal-levels and iip3-pin-refused fail their inputs as they must, in ``make test``. compression bench: drives −42.00 and −22.00 dBm at tt. iip3 bench at tt: −8.46 dBm at −35 dBm a tone, slope 2.89.
+     - Self-tests compression-equal-drives, compression-both-off, compression-swapped, compression-tolerance, iip3-slope-wrong, iip3-equal-levels and iip3-pin-refused fail their inputs as they must, in ``make test``. signoff sim of the compression bench at tt: measured drives −42.00 and −22.00 dBm. iip3 bench at tt: −8.46 dBm at −35 dBm a tone, slope 2.89.
    * - D5
      - A deep n-well with no port passes LVS.
      - medium

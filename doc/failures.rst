@@ -183,8 +183,9 @@ fold. MPR sources reference units into the replica drain, MPC holds that
 node about 0.44 V below vdd, and the difference flows into vg against two
 fixed units. MPR and MP0 use L = 4 µm so that their ratio holds with only
 0.4 V across MPR. The bias block bench gives M3R 186 to 300 mV at the five
-sign-off corners, and ``make headroom`` at least 269 mV at the crossings
-and the sf and fs points. This replaces the margin of note 10.
+sign-off corners, and ``make headroom`` at least 181 mV at the crossings
+and the sf and fs points. This replaces the margin of note 10 and the
+return mirror of note 9.
 
 18. Tank and input match after extraction
 =========================================
