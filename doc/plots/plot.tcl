@@ -72,20 +72,20 @@ rf::main plot.tcl {
         "set grid" \
         "set xlabel 'frequency (GHz)'" \
         "set output '$doc/s21_tt.png'" \
-        "set title '|S21| at tt, schematic'" \
+        "set title '|S21| at tt, extracted core'" \
         "set ylabel '|Sdd21| (dB)'" \
         "set xrange \[1.8:3.2\]" \
         "set arrow from 1.8,10 to 3.2,10 nohead dt 2" \
         "plot [join $s21_plots {, }]" \
         "unset arrow" \
         "set output '$doc/s11_tt.png'" \
-        "set title 'S11 at tt, schematic'" \
+        "set title 'S11 at tt, extracted core'" \
         "set ylabel '|Sdd11| (dB)'" \
         "set arrow from 1.8,-7 to 3.2,-7 nohead dt 2" \
         "plot [join $s11_plots {, }]" \
         "unset arrow" \
         "set output '$doc/nf_tt.png'" \
-        "set title 'Noise figure at tt, schematic'" \
+        "set title 'Noise figure at tt, extracted core'" \
         "set ylabel 'NF (dB)'" \
         "set xrange \[2.35:2.55\]" \
         "set yrange \[0:5\]" \
