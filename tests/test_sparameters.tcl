@@ -142,6 +142,15 @@ test sp-code-missing {sp.tcl fails without SIGNOFF_CODE or with an unknown code}
 # stability.tcl
 # ------------------------------------------------------------------------------
 
+# mu of each mode and the least of both against the hand values
+proc mu_agreement {result hand} {
+    return [list \
+            [support::near mu_dd_min [support::figure $result mu_dd_min] [dict get $hand mu_dd] 1e-4] \
+            [support::near mu_cc_min [support::figure $result mu_cc_min] [dict get $hand mu_cc] 1e-4] \
+            [support::near mu_min [support::figure $result mu_min] \
+                    [expr {min([dict get $hand mu_dd], [dict get $hand mu_cc])}] 1e-4]]
+}
+
 test stability-dd-above-cc {k_min is the common-mode K when that is the lower} -body {
     set folder [run_fourport stab_high $case_high {dec 20 1e8 1e10} stab.dat]
     set hand [hand_k $folder $case_high]
@@ -151,10 +160,7 @@ test stability-dd-above-cc {k_min is the common-mode K when that is the lower} -
             [support::near k_dd_min [support::figure $result k_dd_min] [dict get $hand dd] 1e-4] \
             [support::near k_cc_min [support::figure $result k_cc_min] [dict get $hand cc] 1e-4] \
             [support::near k_min [support::figure $result k_min] [dict get $hand cc] 1e-4] \
-            [support::near mu_dd_min [support::figure $result mu_dd_min] [dict get $hand mu_dd] 1e-4] \
-            [support::near mu_cc_min [support::figure $result mu_cc_min] [dict get $hand mu_cc] 1e-4] \
-            [support::near mu_min [support::figure $result mu_min] \
-                    [expr {min([dict get $hand mu_dd], [dict get $hand mu_cc])}] 1e-4]
+            {*}[mu_agreement $result $hand]
 } -result {}
 
 test stability-cc-above-dd {k_min is the differential K when that is the lower} -body {
@@ -166,10 +172,7 @@ test stability-cc-above-dd {k_min is the differential K when that is the lower} 
             [support::near k_dd_min [support::figure $result k_dd_min] [dict get $hand dd] 1e-4] \
             [support::near k_cc_min [support::figure $result k_cc_min] [dict get $hand cc] 1e-4] \
             [support::near k_min [support::figure $result k_min] [dict get $hand dd] 1e-4] \
-            [support::near mu_dd_min [support::figure $result mu_dd_min] [dict get $hand mu_dd] 1e-4] \
-            [support::near mu_cc_min [support::figure $result mu_cc_min] [dict get $hand mu_cc] 1e-4] \
-            [support::near mu_min [support::figure $result mu_min] \
-                    [expr {min([dict get $hand mu_dd], [dict get $hand mu_cc])}] 1e-4]
+            {*}[mu_agreement $result $hand]
 } -result {}
 
 # ------------------------------------------------------------------------------
