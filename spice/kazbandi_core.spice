@@ -13,7 +13,7 @@ Xarray dp dn code0 code1 vdd vss kazbandi_cap_array
 XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
-* de-Q resistor, 394 ohm differential; with the inductor's own loss each side
-* sees about 150 ohm, a loaded Q near 3.6
+* de-Q resistor, 485 ohm differential at tt (passives bench); lengthened
+* from 2.2 um for gain at ss_hot_rc_low once the core was extracted
 XRq   dp  dn  vdd sky130_fd_pr__res_high_po_2p85 l=3.0
 .ends kazbandi_core

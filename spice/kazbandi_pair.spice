@@ -8,8 +8,9 @@
 * off-core Ls, and there is no tail device.
 *
 * Every device is drawn as two halves of 58 fingers of 3 um, the input pair
-* in common centroid. A finger contacted at one end gives about 495 ohm of
-* gate (see gate_estimate.spice), so 116 of them give about 4.3 ohm a side.
+* in common centroid. A finger contacted at one end gives about 483 ohm of
+* gate, so 116 of them and the straps give about 4.9 ohm a side (see
+* gate_estimate.spice).
 * Junctions follow the finger layout: 0.33 um of diffusion between gates,
 * 29 drain and 30 source stripes a half, full perimeter of each stripe.
 * Every res_high_po is drawn over n-well inside the deep n-well ring, so its
@@ -18,7 +19,7 @@
 .subckt kazbandi_pair inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vdd vss
 
 * coupling capacitors
-* Two 30 um units a side, 3.7 pF, about 6 times the gate capacitance. Top
+* Two 30 um units a side, 3.6 pF, about 6 times the gate capacitance. Top
 * plates face the gate, so the bottom plate's substrate load sits before Lg
 * ends, not on the gate.
 XCcp1 gp  inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
