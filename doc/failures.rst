@@ -3,8 +3,8 @@ Design failure notes
 =====================
 
 Each note gives what was tried, the figure it gave, the cause and the fix.
-Figures are from signoff sim or signoff run on the schematic unless a note
-says otherwise.
+Figures are from signoff sim or signoff run, on the schematic in notes 1 to
+17 and with the extracted core from note 18 on unless a note says otherwise.
 
 1. Kit junction diodes in the well estimate
 ===========================================
