@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require math::complexnumbers
 
 namespace eval rf {
     variable boltzmann   1.380649e-23
@@ -50,10 +51,7 @@ proc rf::positive {value what} {
 # Data file reader
 # ------------------------------------------------------------------------------
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames.
-# Returns a dict: scale (first name), names (unique, in order),
-# kind (name -> real or complex) and data (name -> list; complex
-# entries are {re im} pairs).
+# wrdata with wr_singlescale and wr_vecnames
 proc rf::read_data {path} {
     if {![file exists $path]} {
         error "data file $path is missing"
@@ -92,6 +90,8 @@ proc rf::read_data {path} {
             error "$path: vector $name appears twice apart or more than twice"
         }
         lappend names $name
+
+        # A complex vector fills two adjacent columns under one name.
         if {$index > 0 && [lindex $header [expr {$index + 1}]] eq $name} {
             dict set kind $name complex
             lappend columns [list $name $index [expr {$index + 1}]]
@@ -146,7 +146,7 @@ proc rf::read_data {path} {
     return [dict create scale [lindex $names 0] names $names kind $kind data $data]
 }
 
-# Returns one named column, checking its kind (real or complex)
+# Named column of one kind
 proc rf::column {table name {want real}} {
     if {![dict exists $table kind $name]} {
         error "vector $name is missing from the data file"
@@ -158,7 +158,7 @@ proc rf::column {table name {want real}} {
     return [dict get $table data $name]
 }
 
-# Returns the scale column, checking its name
+# Scale column by name
 proc rf::scale {table want} {
     set name [dict get $table scale]
     if {$name ne $want} {
@@ -171,48 +171,30 @@ proc rf::scale {table want} {
 # Complex arithmetic
 # ------------------------------------------------------------------------------
 
-proc rf::cadd {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
+# tcllib operations on {re im} lists
+interp alias {} ::rf::cadd {} ::math::complexnumbers::+
+interp alias {} ::rf::cmul {} ::math::complexnumbers::*
+interp alias {} ::rf::conj {} ::math::complexnumbers::conj
+interp alias {} ::rf::cabs {} ::math::complexnumbers::mod
 
+# An empty subtrahend is refused, because tcllib's - reads it as a negation.
 proc rf::csub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc rf::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    if {[llength $b] != 2} {
+        error "complex subtraction needs a {re im} subtrahend, got \"$b\""
+    }
+    return [::math::complexnumbers::- $a $b]
 }
 
 proc rf::cdiv {a b} {
-    lassign $a ar ai
     lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
+    if {$br * $br + $bi * $bi == 0.0} {
         error "complex division by zero"
     }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
-            [expr {($ai * $br - $ar * $bi) / $denominator}]]
+    return [::math::complexnumbers::/ $a $b]
 }
 
 proc rf::cscale {a factor} {
-    lassign $a ar ai
-    return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
-}
-
-proc rf::cabs {a} {
-    lassign $a ar ai
-    return [expr {hypot($ar, $ai)}]
-}
-
-proc rf::conj {a} {
-    lassign $a ar ai
-    return [list $ar [expr {-$ai}]]
+    return [::math::complexnumbers::* $a [list $factor 0.0]]
 }
 
 # ------------------------------------------------------------------------------
@@ -235,7 +217,7 @@ proc rf::db10 {power} {
     return [expr {10.0 * log10($power)}]
 }
 
-# Linear interpolation of ys at x on a non-decreasing scale xs
+# Linear, on a non-decreasing scale
 proc rf::interp {xs ys x} {
     set count [llength $xs]
     if {$count == 0 || $count != [llength $ys]} {
@@ -252,7 +234,7 @@ proc rf::interp {xs ys x} {
         return [lindex $ys 0]
     }
 
-    # Bisection for xs(low) <= x <= xs(high)
+    # Bracketing samples
     set low 0
     set high [expr {$count - 1}]
     while {$high - $low > 1} {
@@ -305,7 +287,7 @@ proc rf::worst_of {how values} {
 # Band centres and input match
 # ------------------------------------------------------------------------------
 
-# A code may arrive as a real number (signoff passes 1.0 for 1)
+# A code such as 1.0 is accepted, because signoff passes codes as reals.
 proc rf::band_centre {code} {
     variable band_centres
     if {![is_number $code] || double($code) != round(double($code))
@@ -315,10 +297,9 @@ proc rf::band_centre {code} {
     return [dict get $band_centres [expr {int(round(double($code)))}]]
 }
 
-# Real part of the inductively degenerated input, gm*Ls/Cgs, after
+# Degenerated input resistance gm*Ls/Cgs (S, F and H to ohm), after
 # Section II.B of "A 2.35/2.4/2.45/2.55 GHz Low-Noise Amplifier Design
-# Using Body Self-Biasing Technique for ISM and LTE Band Application".
-# Units are S, F and H; the result is in ohm.
+# Using Body Self-Biasing Technique for ISM and LTE Band Application"
 proc rf::zin_real {gm cgs ls} {
     set gm  [positive $gm "gm"]
     set cgs [positive $cgs "Cgs"]
@@ -330,8 +311,7 @@ proc rf::zin_real {gm cgs ls} {
 # S-parameters
 # ------------------------------------------------------------------------------
 
-# Four-port S at one row: dict "i j" -> {re im}, ports 1 inp, 2 inn,
-# 3 outp, 4 outn
+# Ports 1 inp, 2 inn, 3 outp, 4 outn
 proc rf::four_port {table row} {
     set matrix [dict create]
     foreach i {1 2 3 4} {
@@ -342,8 +322,7 @@ proc rf::four_port {table row} {
     return $matrix
 }
 
-# Mixed-mode two-port from a four-port: mode dd (100 ohm differential)
-# or cc (25 ohm common mode). Returns {{m11 m12} {m21 m22}}.
+# dd at 100 ohm, cc at 25 ohm
 proc rf::mixed_mode {matrix mode} {
     switch -- $mode {
         dd {set sign -1.0}
@@ -369,7 +348,7 @@ proc rf::mixed_mode {matrix mode} {
     return $result
 }
 
-# Stability factor K of a two-port {{s11 s12} {s21 s22}}
+# Rollett stability factor
 proc rf::stability_k {two_port} {
     lassign [lindex $two_port 0] s11 s12
     lassign [lindex $two_port 1] s21 s22
@@ -384,8 +363,7 @@ proc rf::stability_k {two_port} {
     return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $ad * $ad) / (2.0 * $loop)}]
 }
 
-# Edwards-Sinsky mu of a two-port. mu > 1 alone shows unconditional
-# stability, where K > 1 also needs |Delta| < 1.
+# Edwards-Sinsky mu
 proc rf::stability_mu {two_port} {
     lassign [lindex $two_port 0] s11 s12
     lassign [lindex $two_port 1] s21 s22
@@ -402,8 +380,9 @@ proc rf::stability_mu {two_port} {
 # Noise
 # ------------------------------------------------------------------------------
 
-# Thermal noise of the source at 290 K, V^2/Hz. The reference stays at
-# 290 K at every corner, so NF keeps its standard definition.
+# Source noise, V^2/Hz
+# The source is held at 290 K at every corner to keep the standard
+# definition of NF.
 proc rf::noise_reference {rs} {
     variable boltzmann
     variable t_reference
@@ -411,7 +390,7 @@ proc rf::noise_reference {rs} {
     return [expr {4.0 * $boltzmann * $t_reference * $rs}]
 }
 
-# Noise figure in dB from input-referred noise density (V/sqrt(Hz))
+# NF from input-referred density
 proc rf::noise_figure_db {inoise rs} {
     set inoise [number $inoise "input-referred noise"]
     if {$inoise < 0.0} {
@@ -424,9 +403,10 @@ proc rf::noise_figure_db {inoise rs} {
 # Transient spectra
 # ------------------------------------------------------------------------------
 
-# Complex amplitude (peak) of x at frequency f by trapezoidal integration
-# over the largest whole number of windows (default one period) that fits
-# between t_from and the last sample. Time steps may be non-uniform.
+# Complex peak amplitude at f
+# The one bin is integrated over the simulator's own, non-uniform time steps
+# instead of through math::fourier, which transforms whole uniformly sampled
+# lists at the bins k/(N dt) only.
 proc rf::dft {times values f t_from {window ""}} {
     set f [positive $f "DFT frequency"]
     set t_from [number $t_from "DFT start time"]
@@ -444,13 +424,15 @@ proc rf::dft {times values f t_from {window ""}} {
     if {$periods < 1} {
         error "no whole window of [format %.4g $window] s fits between [format %.4g $t_from] s and the last sample at [format %.4g $t_last] s"
     }
+
+    # Whole windows ending at the last sample
     set span [expr {$periods * $window}]
     set t_start [expr {$t_last - $span}]
     if {$t_start < $t_first - 1e-6 * $window} {
         error "the DFT window starts before the first sample"
     }
 
-    # First sample at or after the window start
+    # First sample inside the span
     set low 0
     set high [expr {$count - 1}]
     while {$high - $low > 1} {
@@ -464,6 +446,7 @@ proc rf::dft {times values f t_from {window ""}} {
     set start_value [interp [lrange $times $low $high] [lrange $values $low $high] \
             [expr {max($t_start, $t_first)}]]
 
+    # Trapezoidal sum
     set omega [expr {2.0 * acos(-1.0) * $f}]
     set t_previous [expr {max($t_start, $t_first)}]
     set x_previous $start_value
@@ -489,8 +472,7 @@ proc rf::dft {times values f t_from {window ""}} {
     return [list [expr {2.0 * $re_sum / $span}] [expr {2.0 * $im_sum / $span}]]
 }
 
-# Available power in dBm of a source of peak EMF amplitude behind a
-# resistance: |V|^2 / (8 R)
+# Available power |V|^2 / (8 R), dBm
 proc rf::available_dbm {amplitude resistance} {
     set amplitude [number $amplitude "source amplitude"]
     set resistance [positive $resistance "source resistance"]
@@ -500,7 +482,7 @@ proc rf::available_dbm {amplitude resistance} {
     return [db10 [expr {$amplitude * $amplitude / (8.0 * $resistance) / 1e-3}]]
 }
 
-# Transducer gain 20 log10(2 |Vout| / |Vin|) with Vin the source EMF
+# Transducer gain from source EMF
 proc rf::transducer_gain_db {vin vout} {
     set magnitude_in [cabs $vin]
     if {$magnitude_in == 0.0} {
@@ -509,7 +491,7 @@ proc rf::transducer_gain_db {vin vout} {
     return [db20 [expr {2.0 * [cabs $vout] / $magnitude_in}]]
 }
 
-# Mean of y over the last `span` seconds by trapezoidal integration
+# Mean over the last span
 proc rf::tail_mean {times values span} {
     set span [positive $span "averaging span"]
     set count [llength $times]
@@ -556,8 +538,8 @@ proc rf::run_file {name} {
     return [file join $folder $name]
 }
 
-# Parses "-key value" pairs against a dict of defaults; a default of ""
-# marks a required option. Every value must be a number.
+# Numeric -name value pairs
+# An empty default marks a required option.
 proc rf::options {arguments defaults} {
     if {[llength $arguments] % 2} {
         error "options come in -name value pairs, got \"$arguments\""
@@ -578,13 +560,13 @@ proc rf::options {arguments defaults} {
     return $result
 }
 
-# Prints one figure as "name = number"
+# One "name = value" line
 proc rf::figure {name value} {
     set value [number $value "figure $name"]
     puts [format "%s = %.6g" $name $value]
 }
 
-# Runs a script body; any error goes to stderr with a non-zero exit
+# Errors exit non-zero
 proc rf::main {script body} {
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "$script: $message"

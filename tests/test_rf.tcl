@@ -4,8 +4,10 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::support::scripts rf.tcl]
+package require math::fourier
 namespace import ::tcltest::test
 
+# Data file in a scratch folder
 proc write_text {name text} {
     set folder [support::new_folder $name]
     set path [file join $folder data.dat]
@@ -93,6 +95,11 @@ test complex-arithmetic {product, quotient and magnitude} -body {
             [catch {rf::cdiv {1 0} {0 0}}]]
 } -result {{5 5} {3 -1} 5 1}
 
+test complex-sum-difference {sum, difference, real scaling and conjugate, and an error for an empty subtrahend} -body {
+    support::digits [list [rf::cadd {1 2} {3 -1}] [rf::csub {1 2} {3 -1}] [rf::cscale {1 -2} 0.5] \
+            [rf::conj {1 2}] [catch {rf::csub {1 2} {}}]]
+} -result {{4 1} {-2 3} {0.5 -1} {1 -2} 1}
+
 test decibels {dB of amplitude and power ratios, and of zero} -body {
     list [rf::db20 10] [rf::db10 10] [catch {rf::db20 0}] [catch {rf::db10 -1}]
 } -result {20.0 10.0 1 1}
@@ -114,7 +121,7 @@ test band-centres {one centre per code, written 1 or 1.0; other codes are errors
 # Mixed mode and K
 # ------------------------------------------------------------------------------
 
-# Four-port with one unit entry, all others zero
+# One unit entry, the rest zero
 proc unit_four_port {i j {value {1.0 0.0}}} {
     set matrix [dict create]
     foreach a {1 2 3 4} {
@@ -173,15 +180,17 @@ test mu-active {|S21| = 4, |S12| = 0.1 and S11 = S22 = 0.5 give mu = 0.75 / (|0.
     support::near mu [rf::stability_mu {{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}}] [expr {0.75 / 0.975}] 1e-12
 } -result {}
 
-# S11 = j0.5: Delta = -0.2 + j0.25 and Delta conj(S11) = 0.125 + j0.1, so
-# mu = 0.75 / (|0.375 - j0.1| + 0.2); without the conjugate it reads 0.9004
+# With S11 = j0.5, Delta = -0.2 + j0.25 and Delta conj(S11) = 0.125 + j0.1
+# give mu = 0.75 / (|0.375 - j0.1| + 0.2). Without the conjugate mu would
+# read 0.9004.
 test mu-conjugate {S11 = j0.5, S22 = 0.5, S12 = 0.1 and S21 = 2 give mu = 1.2753} -body {
     support::near mu [rf::stability_mu {{{0 0.5} {0.1 0}} {{2 0} {0.5 0}}}] \
             [expr {0.75 / (hypot(0.375, 0.1) + 0.2)}] 1e-12
 } -result {}
 
-# S11 = 0.2, S22 = 0.4, S12 = S21 = 2: Delta = -3.92, K = 16.1664 / 8, and
-# mu = 0.96 / (0.4 + 3.92 0.2 + 4); with the ports swapped mu reads 0.1456
+# S11 = 0.2, S22 = 0.4 and S12 = S21 = 2 give Delta = -3.92, K = 16.1664 / 8
+# and mu = 0.96 / (0.4 + 3.92 0.2 + 4). With the ports swapped mu would read
+# 0.1456.
 test mu-k-above-one {K = 2.02 with |Delta| = 3.92 gives mu = 0.1852, below 1} -body {
     set two_port {{{0.2 0} {2 0}} {{2 0} {0.4 0}}}
     support::report \
@@ -246,6 +255,23 @@ test dft-whole-periods {an offset leaks nothing, so the window holds whole perio
     set times [support::time_grid 12.13e-9 2e-12]
     set values [support::tones $times {{0.1 2.45e9}} 1.0]
     support::near amplitude [rf::cabs [rf::dft $times $values 2.45e9 4e-9]] 0.1 1e-4
+} -result {}
+
+test dft-uniform-bin {on a uniform grid with f on bin 8 of 256, the result is 2/N times the math::fourier bin} -body {
+    set frequency 2.45e9
+    set count 256
+    set step [expr {8.0 / ($frequency * $count)}]
+    set times {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend times [expr {$k * $step}]
+    }
+    set values [support::tones $times [list [list 0.3 $frequency 0.7] [list 0.05 [expr {3.0 * $frequency}]]] 0.1]
+    lassign [rf::dft $times $values $frequency 0.0] re im
+    lassign [lindex [math::fourier::dft [lrange $values 0 end-1]] 8] bin_re bin_im
+    support::report \
+            [support::near real [expr {$count * $re / 2.0}] $bin_re 1e-9] \
+            [support::near imaginary [expr {$count * $im / 2.0}] $bin_im 1e-9] \
+            [support::near amplitude [expr {hypot($re, $im)}] 0.3 1e-9]
 } -result {}
 
 test dft-too-short {no whole period after the settle time is an error} -body {
