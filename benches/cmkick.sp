@@ -2,11 +2,6 @@
 * ------------------------------------------------------------------------------
 * cmkick.sp    Common-mode step at the input, decay at the output
 * ------------------------------------------------------------------------------
-* Run by make cmkick. Both input halves step together by 50 mV with 20 ps
-* edges at 2 ns and back at 2.5 ns, with the output load of the transient
-* benches (no common-mode termination). A ring that does not decay would
-* show a common-mode instability that the 25 ohm common-mode ports of the
-* stability bench damp.
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 50u
@@ -14,6 +9,10 @@
 Vdd vdd 0 {vdd}
 .include common/dut.inc
 
+* common-mode kick, both halves together
+* Nothing terminates the common mode here, so an instability that the
+* stability bench's 25 ohm common-mode ports would damp shows as a ring that
+* does not decay.
 Vkick   ek   0    pwl(0 0 2n 0 2.02n 50m 2.5n 50m 2.52n 0)
 Rsrc_p  ek   inp  50
 Rsrc_n  ek   inn  50

@@ -1,6 +1,6 @@
 * Kazbandi gain compression at 2.45 GHz
 * ------------------------------------------------------------------------------
-* compression.sp    Two 12 ns transients, -42 and -22 dBm, band code 1
+* compression.sp    Gain change between low and high drive
 * ------------------------------------------------------------------------------
 .include ../spice/kazbandi.spice
 .param code   = 1

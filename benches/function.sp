@@ -1,6 +1,6 @@
 * Kazbandi whole-circuit transient gain at the band centre
 * ------------------------------------------------------------------------------
-* function.sp    12 ns at the band centre, -42 dBm available input
+* function.sp    Transient gain at the band centre
 * ------------------------------------------------------------------------------
 .include ../spice/kazbandi.spice
 .param code   = 0

@@ -1,9 +1,9 @@
 * Kazbandi device headroom at rest
 * ------------------------------------------------------------------------------
-* headroom.sp    Vds - Vdsat of every saturated device, end of 200 ns
+* headroom.sp    Vds - Vdsat of every saturated device
 * ------------------------------------------------------------------------------
-* Run by make headroom with --schematic, so the device names stay as drawn.
-* Each figure is |Vds| - |Vdsat| at the last time point, in volts.
+* The device probes use the schematic's names, so this bench must run on the
+* schematic (signoff sim --schematic).
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 50u

@@ -1,15 +1,16 @@
 * Kazbandi two-tone intercept at 2.45 GHz
 * ------------------------------------------------------------------------------
-* iip3.sp    Tones at 2.43 and 2.47 GHz, -35 and -30 dBm each, band code 1
+* iip3.sp    Two-tone third-order intercept
 * ------------------------------------------------------------------------------
-* Both tones and both third-order products are multiples of 10 MHz, so the
-* script's 100 ns window holds whole periods of all four.
 .include ../spice/kazbandi.spice
 .param code   = 1
 .param iref_a = 50u
 .param pin    = -35
 .param amp_a  = {sqrt(8*100*1e-3*pow(10, pin/10))/2}
 .param amp_b  = {amp_a}
+
+* Both tones and both third-order products are multiples of 10 MHz, so the
+* script's 100 ns window holds whole periods of all four.
 .param f1     = 2.43e9
 .param f2     = 2.47e9
 

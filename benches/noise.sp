@@ -2,11 +2,6 @@
 * ------------------------------------------------------------------------------
 * noise.sp    Input-referred noise with a noiseless 100 ohm source
 * ------------------------------------------------------------------------------
-* The source and the output termination are noiseless, so the input-referred
-* noise holds the amplifier's alone and F = 1 + Sin/(4 k 290 K 100 ohm) keeps
-* the standard 290 K source at every corner temperature. The two controlled
-* sources are an ideal balun, a measurement fixture. A second run with the
-* well estimate's resistors noiseless gives the wells' share of the NF.
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 50u
@@ -15,6 +10,10 @@ Vdd vdd 0 {vdd}
 .include common/dut.inc
 
 * differential source, 50 ohm a side
+* The source and the output termination are noiseless, so the input-referred
+* noise is the amplifier's alone and F = 1 + Sin/(4 k 290 K 100 ohm) keeps
+* the standard 290 K source at every corner temperature. Ebal_p and Ebal_n
+* are an ideal balun, a measurement fixture.
 Vsrc    s    0    dc 0 ac 1
 Ebal_p  ep   0    s 0  0.5
 Ebal_n  en   0    s 0 -0.5
@@ -33,6 +32,7 @@ set wr_vecnames
 noise v(outp,outn) Vsrc lin 41 2.35e9 2.55e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+* second run with the well estimate noiseless, for the wells' share
 alterparam well_noise = 0
 reset
 noise v(outp,outn) Vsrc lin 41 2.35e9 2.55e9

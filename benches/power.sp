@@ -1,9 +1,7 @@
 * Kazbandi supply power at rest
 * ------------------------------------------------------------------------------
-* power.sp    Supply current from the end of a 200 ns transient
+* power.sp    Supply power at rest
 * ------------------------------------------------------------------------------
-* The reference current enters from the supply, so the bias reference's power
-* is counted with the rest.
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 50u
@@ -12,6 +10,8 @@
 .param f1     = 2.45e9
 .param f2     = 2.45e9
 
+* The reference current enters from the supply, so the bias reference's
+* power is counted with the rest.
 Vdd vdd 0 {vdd}
 .include common/dut.inc
 .include common/source.inc

@@ -1,6 +1,6 @@
 * Kazbandi S-parameters across the bands
 * ------------------------------------------------------------------------------
-* sp.sp    S21 and S11 at each band centre, 1.8 to 3.2 GHz
+* sp.sp    Differential gain and input match
 * ------------------------------------------------------------------------------
 .include ../spice/kazbandi.spice
 .param code   = 0

@@ -1,6 +1,6 @@
 * Kazbandi stability factor, differential and common mode
 * ------------------------------------------------------------------------------
-* stability.sp    Four-port S-parameters from 0.1 to 10 GHz
+* stability.sp    Four-port S-parameters for K and mu
 * ------------------------------------------------------------------------------
 .include ../spice/kazbandi.spice
 .param code   = 0

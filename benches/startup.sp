@@ -1,14 +1,13 @@
 * Kazbandi start-up from a supply ramp
 * ------------------------------------------------------------------------------
-* startup.sp    1 us supply and reference ramp, 5 us transient
+* startup.sp    Start-up from a supply and reference ramp
 * ------------------------------------------------------------------------------
-* The reference current ramps with the supply, as a bandgap's output would.
-* Pair currents are the source inductors' winding currents; each p-well body
-* is compared with the source of its own device.
 .include ../spice/kazbandi.spice
 .param code   = 0
 .param iref_a = 0
 
+* supply and reference ramp
+* The reference current ramps with the supply, as a bandgap's output would.
 Vdd    vdd  0    pwl(0 0 1u {vdd})
 Iramp  vdd  iref pwl(0 0 1u 50u)
 .include common/dut.inc
@@ -27,6 +26,8 @@ Rload   outp outn 100
 .control
 set num_threads=1
 tran 1n 5u 0 2n uic
+
+* pair currents, bodies and their sources
 let i_m1  = l.xdut.xlsp.ll#branch
 let i_m2  = l.xdut.xlsn.ll#branch
 let vb_1  = v(xdut.pw1)

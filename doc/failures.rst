@@ -1,34 +1,34 @@
-=====================
+====================
 Design failure notes
-=====================
+====================
 
 Each note gives what was tried, the figure it gave, the cause and the fix.
 Figures are from signoff sim or signoff run, on the schematic in notes 1 to
-17 and with the extracted core from note 18 on unless a note says otherwise.
+17 and with the extracted core from note 18 on, unless a note says otherwise.
 
 1. Kit junction diodes in the well estimate
 ===========================================
 
 The first well estimate used the kit's pw2dn and ps2dn parasitic diode
 models for the junctions. The 200 ns power bench then ran for more than ten
-minutes without finishing, its time step below a picosecond after 13 ns.
-Removing the p-well junction diode alone restored normal steps (309 points
-for 30 ns against tens of thousands), so those diode models stall the
-integrator here; which of their parameters does it was not isolated. The
-junctions are now linear
-capacitors computed from the kit's own junction parameters at the stated
-reverse bias, which still follow the process corner.
+minutes without finishing, with its time step below a picosecond after
+13 ns. Removing the p-well junction diode alone restored normal steps (309
+points for 30 ns against tens of thousands), so those diode models stall the
+integrator here. Which of their parameters causes it was not isolated. The
+junctions are now linear capacitors computed from the kit's own junction
+parameters at the stated reverse bias, and they still follow the process
+corner.
 
 2. First tank tuning
 ====================
 
 The first cut of the tank (a fixed MIM of 12 × 12 µm twice and units of
-6 × 6 µm) put the peaks of \|S21\| at 2.30 to 2.43 GHz for centres of 2.35 to
-2.55 GHz, a span of 125 MHz against 200 MHz. The fixed capacitance was too
-large, and an off switch still leaves part of its unit in the tank through
-the switch node's own capacitance, so a unit moves the tank less than its
-size. The fixed MIM was reduced and the units enlarged, then fitted to the
-whole \|S21\| at tt.
+6 × 6 µm) put the peaks of \|S21\| at 2.30 to 2.43 GHz for centres of 2.35
+to 2.55 GHz, a span of 125 MHz against 200 MHz. The fixed capacitance was
+too large, and an off switch still leaves part of its unit in the tank
+through the switch node's own capacitance, so a unit moves the tank less
+than its size. The fixed MIM was reduced and the units enlarged, then fitted
+to the whole \|S21\| at tt.
 
 3. De-Q resistor too low
 ========================
@@ -36,9 +36,9 @@ whole \|S21\| at tt.
 A de-Q resistor of 314 Ω differential widened the tank (worst centre below
 peak 0.61 dB) but took \|S21\| to 12.0 dB at ss_hot and 10.9 dB at the ss
 crossing with res and cap low, too close to the 10 dB limit. The buffer's
-gain was also low (failure 4). The resistor is now 394 Ω and the buffer
+gain was also low (note 4). The resistor is now 394 Ω and the buffer
 larger, which gave a worst \|S21\| of 15.6 dB and a worst centre below peak
-of 0.31 dB over the sign-off corners (before the change of failure 12).
+of 0.31 dB over the sign-off corners (before the change of note 12).
 
 4. Buffer gain within its first capacitance budget
 ==================================================
@@ -48,19 +48,20 @@ was 0.48 at tt and 0.44 at ss_hot, against a target of 0.6. Followers of 10
 to 80 µm, sinks of 20 to 120 µm and MIMs of 2 to 16 µm sides were swept. At
 1.2 mA an nfet_01v8 gives 9 to 12 mS against 20 mS of load a side, and the
 sink's share of the gain costs input capacitance through its coupling MIM.
-The budget was raised: followers of 44 µm, sinks of 54 µm and a 10 × 10 µm
-MIM give 0.63 at tt for 92 fF a side, and the tank's fixed MIM was reduced
-to absorb the difference.
+The budget was raised. Followers of 44 µm, sinks of 54 µm and a
+10 × 10 µm MIM give 0.63 at tt for 92 fF a side, and the tank's fixed MIM
+was reduced to absorb the difference.
 
 5. Buffer sinks drawn unlike the bias unit
 ==========================================
 
-Sinks drawn as six fingers of 5 µm against a 1.25 µm bias unit gave 3.05 mA
-at tt and 4.99 mA at ff_cold instead of 2.4 mA, because the narrow-width
-threshold shift makes a wide finger and a narrow unit unequal. Each sink is
-now 24 exact copies of the bias unit. When the buffer was enlarged, the unit
-in the bias block was first left at its old size (4/0.5 µm against the
-buffer's new 2.25/0.15 µm unit); it was matched before the first whole run.
+Sinks drawn as six fingers of 5 µm against a 1.25 µm bias unit gave
+3.05 mA at tt and 4.99 mA at ff_cold instead of 2.4 mA, because the
+narrow-width threshold shift makes a wide finger and a narrow unit unequal.
+Each sink is now 24 exact copies of the bias unit. When the buffer was
+enlarged, the unit in the bias block was first left at its old size
+(4/0.5 µm against the buffer's new 2.25/0.15 µm unit), and it was matched
+before the first whole run.
 
 6. Plain ngspice runs without the kit's compatibility mode
 ==========================================================
@@ -75,16 +76,17 @@ and the sweep was repeated.
 
 A diode-connected replica of one M1 finger, trimmed to 2.0 mA at tt, gave
 1.71 mA at ss_cold, 1.73 mA at ss_hot and 2.49 mA at ff_cold (−14.5% and
-+24.5%). M1's drain sits at VDD − Vgs3 (0.85 to 1.28 V) against the diode's
-0.67 to 0.77 V, and the short device depends strongly on its drain voltage.
-The replica is now cascoded like the pair, with its gate on vcas, and held by
-a loop with one dominant pole: 1.974 to 2.048 mA over the four corners.
++24.5%). M1's drain sits at VDD − Vgs3 (0.85 to 1.28 V) against the
+diode's 0.67 to 0.77 V, and the short device depends strongly on its drain
+voltage. The replica is now cascoded like the pair, with its gate on vcas,
+and held by a loop with one dominant pole, which gives 1.974 to 2.048 mA
+over the four corners.
 
 8. Standard pfet as the replica sensor
 ======================================
 
 A pfet_01v8 sensor needed 1.1 to 1.27 V of Vsg, which put the sensor node
-below the replica's source (0.81 V at ss_cold), leaving no working point.
+below the replica's source (0.81 V at ss_cold) and left no working point.
 Every pmos of the bias is pfet_01v8_lvt (Vsg 0.5 to 0.78 V).
 
 9. Short lvt mirrors in the bias
@@ -93,53 +95,56 @@ Every pmos of the bias is pfet_01v8_lvt (Vsg 0.5 to 0.78 V).
 With L = 0.5 µm lvt mirrors, the target mirror gave 29% more than its
 reference at tt (Vsd 1.1 V against 0.51 V), and the pair read 2.20 to
 2.33 mA. The loop pmos are now L = 1 µm at equal finger density, so the
-drain-voltage errors of the target and return mirrors cancel, and the sink
-reference is a separate L = 4 µm branch: ±1% on the vbf current.
+drain-voltage errors of the target and return mirrors cancel. The sink
+reference is a separate L = 4 µm branch, which holds the vbf current within
+±1%.
 
 10. Replica cascode in triode
 =============================
 
 With 4 µm sensor fingers, the replica cascode M3R ran in triode at ss_cold
 (Vds 0.045 V against Vdsat 0.086 V). The sensor now has 8 µm fingers at a
-lower current density. The margin is still small: ``make headroom`` gives
+lower current density. The margin is still small. ``make headroom`` gives
 0.025 V of Vds − Vdsat for M3R at ss_cold, while the pair current there is
 1.979 mA.
 
 11. Replica mismatch
 ====================
 
-A one-finger replica (1.5 µm² of gate) gave a pair-current sigma of 6.2% over
-10 fixed-seed samples at tt. Two fingers give 4.5%; this is still the largest
-error of the bias.
+A one-finger replica (1.5 µm² of gate) gave a pair-current sigma of 6.2%
+over 10 fixed-seed samples at tt. Two fingers give 4.5%, which is still the
+largest error of the bias.
 
 12. IIP3 below its stretch limit
 ================================
 
 The stretch row asks for an IIP3 of at least −10 dBm at tt. The first whole
-run gave −9.51 dBm; after the buffer and tank changes of failures 3 and 4 it
+run gave −9.51 dBm. After the buffer and tank changes of notes 3 and 4 it
 gave −10.68 dBm, and the gain change at −22 dBm reached 0.70 dB at ss_cold.
 Three attempts were made at tt:
 
-- Lower tank gain, with the de-Q resistor at 1.0, 1.5 and 2.2 µm length:
-  −10.89, −10.81 and −10.68 dBm. Less gain did not help, so the input stage,
-  not the buffer, sets the intercept.
-- More pair current, 2.4 mA a side: −10.09 dBm, at 14.18 mW against the
-  15 mW limit. Rejected for its power.
+- Lower tank gain, with the de-Q resistor at 1.0, 1.5 and 2.2 µm length,
+  gave −10.89, −10.81 and −10.68 dBm. Less gain did not help, so the input
+  stage, not the buffer, sets the intercept.
+- More pair current, 2.4 mA a side, gave −10.09 dBm at 14.18 mW against
+  the 15 mW limit. It was rejected for its power.
 - A 150 fF MIM from gate to source of each input device (Cex), which lowers
-  the input Q and so the gate swing: −9.16 dBm before retuning. After
+  the input Q and so the gate swing, gave −9.16 dBm before retuning. After
   retuning Lg (7 nH), Ls (0.85 nH) and the tank, the signoff run gave
   −9.45 dBm and a worst gain change of 0.47 dB, for 0.3 dB more NF at tt
-  and 0.5 dB more at ss_hot. This is the design now; after the change of
-  failure 14 the signoff run gives −9.48 dBm and 0.52 dB.
+  and 0.5 dB more at ss_hot.
+
+The third is the design now. After the change of note 14 the signoff run
+gives −9.48 dBm and 0.52 dB.
 
 13. Fault patch made against the wrong base
 ===========================================
 
 The first patch of the replica fault was written as a diff against the last
 commit while the bias file had uncommitted changes, so it carried a stale
-hunk; patch refused it and the faults check failed with an error. The patch
-is now made from the working file, and signoff run shows the fault failing
-power_mw at 18.8 mW.
+hunk. ``patch`` refused it, and the faults check failed with an error. The
+patch is now made from the working file, and signoff run shows the fault
+failing power_mw at 18.8 mW.
 
 14. Array switches sized for the first units
 ============================================
@@ -168,8 +173,8 @@ The first route estimate planned 300 µm of 5 µm metal4 to each load and
 gate inductor and 150 µm to each source inductor. It took \|S21\| at tt
 from 14.3 to 12.3 dB and NF from 2.4 to 3.2 dB (sp and noise benches),
 because 2.8 Ω in series with each 2.7 nH load inductor halves its Q. The
-inductors are now planned beside the core, with 200 µm (load and gate)
-and 100 µm (source) routes of 10 µm metal5, 0.58 and 0.29 Ω, which cost
+inductors are now planned beside the core, with 200 µm (load and gate) and
+100 µm (source) routes of 10 µm metal5. These are 0.58 and 0.29 Ω and cost
 about 0.3 dB of \|S21\| and 0.4 dB of NF at tt.
 
 17. Replica cascode headroom
@@ -183,35 +188,34 @@ fold. MPR sources reference units into the replica drain, MPC holds that
 node about 0.44 V below vdd, and the difference flows into vg against two
 fixed units. MPR and MP0 use L = 4 µm so that their ratio holds with only
 0.4 V across MPR. The bias block bench gives M3R 186 to 300 mV at the five
-sign-off corners, and ``make headroom`` at least 181 mV at the crossings
-and the sf and fs points. This replaces the margin of note 10 and the
-return mirror of note 9.
+sign-off corners, and ``make headroom`` gives at least 181 mV at the
+crossings and the sf and fs points. This replaces the margin of note 10
+and the return mirror of note 9.
 
 18. Tank and input match after extraction
 =========================================
 
 The first extracted core moved every tank peak down by about 4.5% (tt,
-code 0, from 2.565 to 2.455 GHz), so code 0 sat 1.49 dB below its peak at
+code 0, from 2.565 to 2.455 GHz). Code 0 then sat 1.49 dB below its peak at
 ss_hot, and S11 at ss_hot, code 0 rose to −8.7 dB (signoff sim of the sp
 bench). The drawn straps added about 150 fF on each tank node, of which
 71 fF was coupling from the cascode's drain bars to its source stripes.
 The fixed tank MIM was cut from 10.4 to 9.5 µm a side and Lg from 7 to
-6.6 nH. The straps were then redrawn (note 19), and the tank retuned again
-with a 9.9 µm fixed MIM and a de-Q resistor of 3.0 µm length.
+6.6 nH. The straps were then redrawn (note 19), and the tank was retuned
+again with a 9.9 µm fixed MIM and a de-Q resistor of 3.0 µm length.
 
 19. Strap parasitics of the first drawn core
 ============================================
 
 In the first drawn core, the source and drain bars of every half ran as
 1.3 µm metal2 over the other terminal's stripes, and the gate straps
-covered the island's tap ring. The extraction gave 71 fF from dp to xp
-and from xp to sp on each side, and 85 fF on each gate node besides Cc.
-With it the worst NF was 4.07 dB and the worst \|S21\| 10.9 dB
-(ss_hot_rc_low, code 0). The bars are now 0.8 µm at the ends of the
-fingers, the generator's metal1 covers each stripe only under its own bar,
-and the gate straps are narrower and clear of the ring. The couplings fell
-to 29 fF and the gate node's wiring to 68 fF, and gp and gn now differ by
-under 2 fF.
+covered the island's tap ring. The extraction gave 71 fF from dp to xp and
+from xp to sp on each side, and 85 fF on each gate node besides Cc. With
+it the worst NF was 4.07 dB and the worst \|S21\| 10.9 dB (ss_hot_rc_low,
+code 0). The bars are now 0.8 µm at the ends of the fingers, the
+generator's metal1 covers each stripe only under its own bar, and the gate
+straps are narrower and clear of the ring. The couplings fell to 29 fF and
+the gate node's wiring to 68 fF, and gp and gn now differ by under 2 fF.
 
 20. Gain margin at ss_hot_rc_low
 ================================
@@ -229,6 +233,6 @@ the 15 mW limit, and was kept. After extraction and the strap changes, a
 
 The start-up bench read the cascode sources as v(xdut.xcore.xpair.xp).
 With the extracted core that node is xdut.xcore.xpair_xp, and every
-start-up run failed with "no such vector". signoff renames inner nodes
-only under a drawn cell that the deck itself places, and the deck places
-the whole amplifier. The bench now reads the extracted names.
+start-up run failed with "no such vector". Inner nodes are renamed by
+signoff only under a drawn cell that the deck itself places, and the deck
+places the whole amplifier. The bench now reads the extracted names.

@@ -4,15 +4,15 @@
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
-# Tones and products, Hz; all are multiples of 10 MHz, so a 100 ns
-# window holds a whole number of periods of each
+# Tones and products (Hz), all multiples of 10 MHz, so a 100 ns window
+# holds a whole number of periods of each
 set tone_lo    2.43e9
 set tone_hi    2.47e9
 set product_lo 2.39e9
 set product_hi 2.51e9
 set window     100e-9
 
-# Source, ohm, and input checks, dB and dB/dB
+# Source (ohm) and input checks (dB and dB/dB)
 set source_ohm      100.0
 set tone_balance    0.2
 set level_step_min  3.0

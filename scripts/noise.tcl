@@ -4,8 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
-# Input-referred density at the centre; the noise power is interpolated,
-# not its root
+# Input-referred density at the centre, interpolated as power
 proc centre_density {name centre} {
     set table [rf::read_data [rf::run_file $name]]
     set frequencies [rf::scale $table frequency]
@@ -22,9 +21,8 @@ proc centre_density {name centre} {
 }
 
 # The reference is 4 k 290 K Rs at every corner, so SIGNOFF_TEMP is
-# deliberately not read here. With -wells 1, a second run whose well
-# estimate is noiseless (noise_quiet_wells.dat) gives well_noise_db, the
-# wells' share of the NF.
+# deliberately not read here. With -wells 1, a second run with a noiseless
+# well estimate (noise_quiet_wells.dat) gives the wells' share of the NF.
 rf::main noise.tcl {
     set options [rf::options $argv {rs 100 wells 0}]
     set rs [dict get $options rs]

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
 # tabulate.tcl    Table of figures from signoff values files
 # ------------------------------------------------------------------------------
-# Usage: tclsh scripts/tabulate.tcl ROW[,ROW...] values.csv [values.csv ...]
-# Prints one line for each place (corner and code) and one column for each
-# row named, from the values.csv files that signoff sim and signoff run
-# leave. A row missing at a place prints as "-"; a missing file fails.
 
 source [file join [file dirname [file normalize [info script]]] values.tcl]
 
@@ -21,6 +17,7 @@ rf::main tabulate {
         }
     }
 
+    # one line a place (corner and code), one column a row
     set places {}
     foreach row $rows {
         if {[dict exists $values $row]} {

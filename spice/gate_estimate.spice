@@ -6,8 +6,8 @@
 * stands in for it at the core's input port, outside the core and its LVS.
 *
 * Each finger of M1 (and M2) is contacted at one end, so its own poly gives
-* R_sq W_f / (3 L), and its contact stack adds in series. Values from Magic's
-* sky130A extraction rules and the drawn finger:
+* R_sq W_f / (3 L), with its contact stack in series. The values below are
+* from Magic's sky130A extraction rules and the drawn finger.
 *
 *   poly sheet                48.2 ohm/sq
 *   finger                    3 um by 0.15 um, 116 fingers a device
@@ -17,10 +17,10 @@
 *   mcon to the metal1 strap  9.3 ohm
 *   one finger                                              482.6 ohm
 *   fingers in parallel       482.6 / 116                 = 4.16 ohm
-*   metal1 straps             0.125 ohm/sq, 0.4 um by 27.6 um, fed at one
-*                             end, each carrying the 29 fingers on its side
-*                             of a half: 8.6 / 3 = 2.9 ohm a strap, four
-*                             straps a device in parallel = 0.72 ohm
+*   metal1 strap              0.125 ohm/sq, 0.4 um by 27.6 um, fed at one
+*                             end and carrying the 29 fingers on its side
+*                             of a half, 8.6 / 3          = 2.9 ohm
+*   four straps in parallel   2.9 / 4                     = 0.72 ohm
 *   device                                                  4.88 ohm
 *
 * A resistor at the port carries the current of every capacitor on the gate

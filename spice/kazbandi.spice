@@ -39,7 +39,7 @@ XRGn  rgn  gin  gate_estimate
 Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss kazbandi_core
 
 * well estimate, one network a p-well island
-* input wells sit at ground, cascode wells one Vgs below the supply
+* Input wells sit at ground and cascode wells one Vgs below the supply.
 Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd} area=452.68 perim=148.72 c_extracted=61f
 Xw2   pw2  vdd  vss  well_estimate vr={vdd}  vdnw={vdd} c_extracted=43f
 Xw3   pw3  vdd  vss  well_estimate vr=0.75   vdnw={vdd}

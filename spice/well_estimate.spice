@@ -11,9 +11,10 @@
 * The junctions are linear capacitors at the stated reverse bias vr, from the
 * kit's own junction parameters (those of its pw2dn and ps2dn parasitic
 * diodes), so they follow the process corner. The kit's diode models
-* themselves stalled the transient time step (see the failure notes).
+* themselves stalled the transient time step (Design failure notes, note 1).
 *
-* Drawn geometry (layout/kazbandi_core.tcl, measured on the drawn core):
+* Drawn geometry, measured on the core that layout/kazbandi_core.tcl draws:
+*
 *   island of M2, M3 or M4  two halves, 301.00 um2, perimeter 138.44 um
 *   island of M1            two halves with the row-end dummies,
 *                           452.68 um2, perimeter 148.72 um
@@ -21,19 +22,19 @@
 *                           ring's long sides, 2.2 um from the middle of a
 *                           finger to the ring
 *   p-well sheet            4400 ohm/sq (Magic's sky130A extraction rules)
-*   spreading resistance    body current spread evenly over the island and
-*                           taken out at both long sides of the ring:
-*                           4400 x 4.4 / (12 x 28.98) = 55.7 ohm a half,
-*                           halves in parallel: 28 ohm
+*   spreading, a half       body current spread evenly over the island and
+*                           taken out at both long sides of the ring,
+*                           4400 x 4.4 / (12 x 28.98) = 55.7 ohm
+*   spreading, an island    two halves in parallel, 28 ohm
 *   deep n-well             9911 um2, perimeter 420.4 um, shared evenly by
 *                           the four islands' networks
 *   deep n-well contact     2200 ohm/sq, radial from an island (radius
-*                           9.8 um) to the ring 35.7 um away:
+*                           9.8 um) to the ring 35.7 um away,
 *                           2200 / (2 pi) x ln(35.7 / 9.8) = 450 ohm
 *
 * Magic extracts each island's overlap with the deep n-well as a capacitor
-* straight to vdd (c_extracted, from the extracted core: 61, 43, 41 and
-* 40 fF for the islands of M1 to M4), so the junction behind the spreading
+* straight to vdd (c_extracted, 61, 43, 41 and 40 fF for the islands of M1
+* to M4 in the extracted core), so the junction behind the spreading
 * resistance is the kit's junction at its bias less that part. Magic puts
 * the deep n-well's own junction to the substrate between vdd and vss,
 * which the benches' ideal supply shorts, so only this network's share of

@@ -10,7 +10,7 @@ set tests_folder [file dirname [file normalize [info script]]]
 # Listed misses
 # ------------------------------------------------------------------------------
 
-# One "name reason" a line; blank lines and # lines are ignored
+# One "name reason" a line, blank lines and # lines ignored
 proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} {

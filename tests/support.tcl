@@ -104,8 +104,8 @@ proc support::ngspice_case {case folder tokens outputs} {
 # ------------------------------------------------------------------------------
 
 # Runs scripts/NAME.tcl with SIGNOFF_DIR = folder and the given
-# SIGNOFF_* variables. Returns a dict: status, stdout, stderr, figures
-# and unparsed (stdout lines that are not "name = number").
+# SIGNOFF_* variables, and returns status, stdout, stderr, figures and
+# unparsed (stdout lines that are not "name = number") as a dict
 proc support::run_post {name folder {environment {}} {arguments {}}} {
     variable scripts
     set saved [dict create]
@@ -183,7 +183,7 @@ proc support::failure {result} {
 # Data files
 # ------------------------------------------------------------------------------
 
-# Writes a wrdata-style file: header names, then rows of numbers
+# Writes a wrdata-style file, header names and then rows of numbers
 proc support::write_data {path names rows} {
     set channel [open $path w]
     puts $channel " [join [lmap name $names {format %-15s $name}] { }]"

@@ -43,7 +43,7 @@ proc sine_file {path amplitude gain frequency stop} {
     support::write_data $path {time vin vout} [support::zip $times $vin $vout]
 }
 
-# Writes the valid inputs of one script into folder; returns the files
+# Writes the valid inputs of one script into folder and returns the files
 proc valid_inputs {script folder} {
     switch -- $script {
         sp {

@@ -13,8 +13,8 @@ set ladder {C1 1e-12 L1 3e-9 R2 80}
 # Hand model of noise_ladder.sp
 # ------------------------------------------------------------------------------
 
-# Each side: 50 ohm noiseless source, shunt C1, series L1, shunt R2 at
-# 290 K across the output. With e the differential EMF,
+# Each side is a 50 ohm noiseless source, shunt C1, series L1 and shunt R2
+# at 290 K across the output. With e the differential EMF,
 #   H  = v(bp,bn)/e = Za/(Rs + Za) * R2/(R2 + jwL1),  Za = 1/(jwC1 + 1/(R2 + jwL1))
 #   Zb = R2 || (jwL1 + Rs || 1/(jwC1))
 # The two R2 are uncorrelated, so the output noise is 2 (4kT/R2) |Zb|^2
@@ -138,8 +138,8 @@ test noise-lone-resistor-no-dtemp {without dtemp the resistor follows the corner
 # Share of the well estimate
 # ------------------------------------------------------------------------------
 
-# noise.dat at F = 3 and noise_quiet_wells.dat at F = 2: the wells' share is
-# 10 log10(3/2) = 1.761 dB, and it must not come out with the sign swapped
+# noise.dat at F = 3 and noise_quiet_wells.dat at F = 2, so the wells' share
+# is 10 log10(3/2) = 1.761 dB, and a swapped sign shows
 proc well_pair {name} {
     set reference [expr {4.0 * $::boltzmann * 290.0 * 100.0}]
     set folder [flat_noise $name [expr {sqrt(2.0 * $reference)}]]

@@ -10,7 +10,7 @@ namespace import ::tcltest::test
 # ------------------------------------------------------------------------------
 
 # The four-port is symmetric, so each mode reduces to a half-circuit
-# two-port at 50 ohm: Sdd (100 ohm differential) and Scc (25 ohm common
+# two-port at 50 ohm, and Sdd (100 ohm differential) and Scc (25 ohm common
 # mode) are the S of that half-circuit. Per element:
 #   series RLC inp-outp     Yt [[1 -1] [-1 1]] in both modes
 #   cross RC inp-outn       Yc [[1 1] [1 1]] in dd, Yc [[1 -1] [-1 1]] in cc
@@ -180,7 +180,7 @@ test stability-cc-above-dd {k_min is the differential K when that is the lower} 
 # ------------------------------------------------------------------------------
 
 # Four-port rows from one differential and one common-mode two-port per
-# frequency, without mode conversion: S(pa,pb) = S(na,nb) = (dd + cc) / 2
+# frequency, without mode conversion, from S(pa,pb) = S(na,nb) = (dd + cc) / 2
 # and S(pa,nb) = S(na,pb) = (cc - dd) / 2
 proc mode_rows {entries} {
     set rows {}
@@ -210,7 +210,7 @@ proc run_modes {name entries} {
     return [support::run_post stability $folder {CODE 0}]
 }
 
-# Two-ports with hand mu: matched pad 4, active 0.75 / 0.975, series
+# Two-ports and their hand mu, matched pad 4, active 0.75 / 0.975, series
 # 50 ohm 1, and K = 2.02 with |Delta| = 3.92 at mu = 0.96 / 5.184
 set pad      {{{0 0} {0.5 0}} {{0.5 0} {0 0}}}
 set active   {{{0.5 0} {0.1 0}} {{4 0} {0.5 0}}}

@@ -11,7 +11,7 @@ set pi [expr {acos(-1.0)}]
 # function.tcl
 # ------------------------------------------------------------------------------
 
-# sine_rc.sp: gain G, then R C with wRC = 1 at 2.45 GHz, so
+# sine_rc.sp is gain G, then R C with wRC = 1 at 2.45 GHz, so
 # |Vout/Vin| = G / sqrt(1 + (f / 2.45 GHz)^2) and the transducer gain
 # doubles that
 set rc_values {GAIN 2.5 R 100 C 0.649747e-12}
@@ -39,8 +39,8 @@ test function-sine-rc {gain_db of a sine through a gain and an RC at two band ce
     support::report {*}$messages
 } -result {}
 
-# Two tones 100 MHz apart with different gains; 100 ns after the
-# settle time holds whole periods of both, so each code reads its own
+# Two tones 100 MHz apart with different gains. The 100 ns after the
+# settle time holds whole periods of both, so each code reads its own.
 test function-code-selects-tone {code 1 reads the 2.45 GHz gain and code 3 the 2.35 GHz gain} -body {
     set folder [support::new_folder function_tones]
     set times [support::time_grid 104e-9 2e-12]
@@ -58,7 +58,7 @@ test function-code-selects-tone {code 1 reads the 2.45 GHz gain and code 3 the 2
 # compression.tcl
 # ------------------------------------------------------------------------------
 
-# cubic.sp with one tone: the fundamental is (a1 + 3/4 a3 A^2) A
+# cubic.sp with one tone gives a fundamental of (a1 + 3/4 a3 A^2) A
 proc hand_cubic_db {a1 a3 amplitude} {
     return [expr {20.0 * log10(2.0 * abs($a1 + 0.75 * $a3 * $amplitude ** 2))}]
 }
@@ -142,7 +142,7 @@ test compression-printed-nothing {a failed drive check prints no figure} -body {
 # iip3.tcl
 # ------------------------------------------------------------------------------
 
-# Two tones of amplitude A through a1 v + a3 v^3: each fundamental is
+# Two tones of amplitude A through a1 v + a3 v^3 give each fundamental
 # (a1 + 9/4 a3 A^2) A and each third-order product 3/4 |a3| A^3
 proc hand_cubic_iip3 {a1 a3 dbm} {
     set amplitude [support::emf $dbm]
@@ -175,7 +175,7 @@ test iip3-cubic {iip3_dbm of a memoryless cubic at -35 and -30 dBm a tone} -body
 
 # Two levels, step dB apart, through gains of 5 at 2.43 GHz and 4 at
 # 2.47 GHz. At the low level the products are lower and upper dB below
-# the fundamental next to each; each then rises by its own slope. With
+# the fundamental next to each, and each then rises by its own slope. With
 # balance, the upper tone at the input is that many dB weaker.
 proc two_tone_files {name pin step lower upper {slope_lower 3.0} {slope_upper 3.0} {balance 0.0}} {
     set folder [support::new_folder $name]
@@ -216,7 +216,7 @@ test iip3-measured-input {levels of -33.7 and -27.7 dBm read as measured and mov
             [support::near im3_slope [support::figure $result im3_slope] 3.0 0.005]
 } -result {}
 
-# Slopes inside 3 +- 0.2 on both sides; the one further from 3 is printed.
+# Slopes inside 3 +- 0.2 on both sides. The one further from 3 is printed.
 # Both sides meet at -15 dBm at the low level, and at the high level each
 # intercept moves by 5 (3 - slope) / 2 dB.
 foreach {name slope_lower slope_upper worse high_level} {
@@ -280,7 +280,7 @@ test iip3-short-window {less than 100 ns after the settle time in either run fai
 # ------------------------------------------------------------------------------
 
 # 20 mA for the first 15 ns, then 5 mA + 2e5 A/s (t - 40 ns) with a
-# 2.45 GHz ripple; the last 20 ns of 60 ns average 5 mA + 2e5 * 10 ns
+# 2.45 GHz ripple. The last 20 ns of 60 ns average 5 mA + 2e5 * 10 ns.
 proc power_file {name sign} {
     set folder [support::new_folder $name]
     set times [support::time_grid 60e-9 5e-12]
@@ -332,7 +332,7 @@ test power-short-run {a run shorter than 20 ns fails} -body {
 # Ramp ends at 1 us. i_bias rises as 1 mA (1 - exp(-x/tau_i)) and the
 # body offset decays as 0.3 V exp(-x/tau_b), x = t - 1 us, run to 5 us.
 # The current is within 1% after x = -tau_i ln(0.01 (1 - e) + e) with
-# e = exp(-4 us/tau_i); the body is within 5 mV after tau_b ln(60).
+# e = exp(-4 us/tau_i), and the body is within 5 mV after tau_b ln(60).
 proc startup_file {name tau_current tau_body {columns {time i_bias vb_1 vs_1}}} {
     set folder [support::new_folder $name]
     set times [support::time_grid 5e-6 1e-9]

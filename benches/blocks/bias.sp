@@ -1,11 +1,7 @@
 * Kazbandi bias block bench
 * ------------------------------------------------------------------------------
-* bias.sp    Mirror bias block bench with one pair half
+* bias.sp    Mirror bias block with one pair half
 * ------------------------------------------------------------------------------
-*
-* Every figure comes from the end of a transient. vdd ramps in 1 us; the
-* idle figures are averaged over 4.8 to 5 us. At 5 us a 10 uA step into
-* vg kicks the replica loop; a loop short of phase margin would overshoot.
 
 .param code=0
 .options reltol=1e-4
@@ -36,6 +32,7 @@ Vsink vdd dsk 0.75
 XMS dsk vbf 0 0 sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=24 ad=7.83 as=8.4825 pd=60.96 ps=66.04
 
 * loop kick
+* A loop short of phase margin overshoots this 10 uA step into vg.
 Ikick 0 vg pwl(0 0 5u 0 5.001u 10u)
 
 .control

@@ -1,13 +1,10 @@
 * Kazbandi output buffer block bench
 * ------------------------------------------------------------------------------
-* buffer.sp    Block bench of the differential output buffer
+* buffer.sp    Differential output buffer block
 * ------------------------------------------------------------------------------
-* Prints av_db, cin_ff, comp_db, idd_ma and headroom_v, with a few more.
-* The tank is stood in for by 140 Ohm a side from vdd, the mixer input by
-* 250 fF a side and 100 Ohm differential.
-* Under signoff the models, corner and cell come from the configuration.
-* A plain ngspice run needs a corner header (models, .temp, .param vdd)
-* ahead of this deck and ngbehavior=hsa, which the kit's units rely on.
+* Under signoff the models, corner and cell come from the configuration. A
+* plain ngspice run needs a corner header (models, .temp, .param vdd) ahead
+* of this deck, and ngbehavior=hsa, on which the kit's units rely.
 
 .param code=0
 .param amp=0
@@ -28,7 +25,7 @@ Rref vdd vbf 1meg
 XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1
 + ad=0.6525 as=0.6525 pd=5.08 ps=5.08    $ one sink unit
 
-* tank-like source
+* tank stand-in, 140 ohm a side from vdd
 Vsp sp 0 dc {vdd} ac 0.5 sin({vdd} {amp} {fin} 0 0 0)
 Vsn sn 0 dc {vdd} ac 0.5 180 sin({vdd} {amp} {fin} 0 0 180)
 Rsp sp dp 140
@@ -37,7 +34,7 @@ Rsn sn dn 140
 * device under test
 Xdut dp dn outp outn vbf vddb 0 kazbandi_buffer
 
-* mixer input load
+* mixer input load, 250 fF a side and 100 ohm differential
 CLp outp 0 250f
 CLn outn 0 250f
 RL outp outn 100
@@ -98,7 +95,7 @@ echo "vout_dc_v = $&vout_v"
 destroy all
 
 * compression
-* Five cycles settle, five are measured; the source is scaled so that the
+* Five cycles settle and five are measured. The source is scaled so that the
 * tank node reaches 15 mV and 150 mV peak a side.
 foreach lvl 0 1
   if $lvl = 0

@@ -1,10 +1,8 @@
 * Kazbandi core passives and array switches
 * ------------------------------------------------------------------------------
-* passives.sp    Values of the core's MIMs, resistors and switch Ron
+* passives.sp    Core MIMs, resistors and switch on-resistance
 * ------------------------------------------------------------------------------
-* Each device is drawn as in the core, alone: MIMs at 2.45 GHz from the
-* imaginary part of their current, resistors and on-state switches (gate at
-* vdd, 10 mV across) from their DC current.
+* Each device is sized as in the core and measured alone.
 .param code = 0
 Vcode nc 0 {code}
 Rcode nc 0 1meg
@@ -12,7 +10,7 @@ Rcode nc 0 1meg
 * supply, for the resistors' bodies
 Vdd   vdd   0 {vdd}
 
-* capacitors
+* capacitors, read at 2.45 GHz
 Vcc   n_cc  0 dc 0 ac 1
 XCc1  n_cc  0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc2  n_cc  0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -29,7 +27,7 @@ XRb   n_rb  0 vdd sky130_fd_pr__res_high_po_0p35 l=20
 Vrq   n_rq  0 dc 0.1
 XRq   n_rq  0 vdd sky130_fd_pr__res_high_po_2p85 l=3.0
 
-* array switches, on
+* array switches, on, 10 mV across
 Vgate g     0 {vdd}
 Vs0   n_s0  0 dc 0.01
 XS0   n_s0  g 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32

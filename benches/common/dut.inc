@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
-* dut.inc    Reference, band code pins and the amplifier under test
+* dut.inc    Reference, band code pins and the amplifier
 * ------------------------------------------------------------------------------
-* Every bench supplies node vdd itself, the input ports and the output load.
+* The including bench supplies node vdd, the input ports and the output load.
 
 * band code, static pins through 1 kohm
 .param code_b0 = {code-2*floor(code/2)}

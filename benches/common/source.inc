@@ -1,10 +1,9 @@
 * ------------------------------------------------------------------------------
 * source.inc    Differential 100 ohm sine source and the output load
 * ------------------------------------------------------------------------------
-* Each half is a sine of amplitude amp_a (half the differential EMF) behind
-* 50 ohm; the tone frequencies come from the bench as f1 and f2 (amp_b on f2,
-* zero for a single tone). emf carries the differential EMF for the scripts.
 
+* two tones a half behind 50 ohm
+* amp_a is half the differential EMF at f1, and amp_b is zero for one tone.
 Vsig_p1 ep   m_p  sin(0 {amp_a} {f1})
 Vsig_p2 m_p  0    sin(0 {amp_b} {f2})
 Vsig_n1 en   m_n  sin(0 {-amp_a} {f1})
