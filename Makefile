@@ -13,7 +13,7 @@ CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
 CROSSING_BENCHES := sp noise compression stability function startup
 HEADROOM_CORNERS := $(SIGN_OFF_CORNERS) $(CROSSING_CORNERS) sf_cold_low_vdd fs_cold_low_vdd
 
-.PHONY: all sim test signoff blocks headroom cmkick crossings gate-split plots layout layout-png clean
+.PHONY: all sim test signoff blocks headroom cmkick crossings gate-split model-sweep plots model-plot layout layout-png clean
 
 all: test sim
 
@@ -94,6 +94,25 @@ gate-split: | build
 
 plots: sim
 	$(TCLSH) doc/plots/plot.tcl build/sim doc
+
+model-plot:
+	$(TCLSH) doc/plots/model_plot.tcl build/model doc
+
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+
+# Each run fits the model at its corner and sweeps every code from 2.2 to
+# 2.7 GHz; at tt every code's run also keeps the whole circuit beside it.
+model-sweep: layout | build
+	@rm -rf build/model && mkdir -p build/model
+	@for corner in $(HEADROOM_CORNERS); do \
+	  codes=0; if [ $$corner = tt ]; then codes=0,1,2,3; fi; \
+	  $(SIGNOFF) sim $(CROSSINGS) model --corner $$corner --at code=$$codes --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1 || { cat build/model/$$corner.log; exit 1; }; \
+	  grep "^model $$corner" build/model/$$corner.log; \
+	done
+	@$(TCLSH) model/records.tcl build/model $(HEADROOM_CORNERS) | tee build/model/records.txt
 
 # ------------------------------------------------------------------------------
 # Drawn core

@@ -236,3 +236,18 @@ With the extracted core that node is xdut.xcore.xpair_xp, and every
 start-up run failed with "no such vector". Inner nodes are renamed by
 signoff only under a drawn cell that the deck itself places, and the deck
 places the whole amplifier. The bench now reads the extracted names.
+
+22. Tank noise counted twice in the model
+=========================================
+
+The first model took its input-side noise from the input stage run, whose
+drains return to the supply through 1 Ω, and split it into the input
+devices, the gate and inductor losses and the rest. The de-Q resistor and
+the array's switches and resistors sit between dp and dn inside the core,
+so their noise reached the sense resistors and landed in the rest. The
+tank term 4kT/Rp counted them again. At tt, code 0, the model's NF came out
+0.25 dB above the transistors' (signoff sim of the model bench, extracted
+core), with the rest at 0.21 of F − 1 against 0.11 for the cascodes and
+wells alone. The check now puts every transistor and resistor of the core
+in a group by its nets, and leaves the core's tank parts to the tank term.
+The NF error fell to 0.06 dB, and the S21 error stayed at 0.11 dB.
