@@ -54,7 +54,7 @@ design, and the test or run that covers it with what that run showed.
      - Swapping the code bits moves the model error by only 0.6 dB.
      - medium
      - The model fault inverts both code pins at the top level.
-     - Not run, because the model, its bench and its fault are not built yet (model, model_bench and model_fault in signoff/pending).
+     - The fault code_pins_inverted of signoff/kazbandi.toml reruns model_error_db at every corner with the patch tests/faults/code_pins_inverted.patch. It must fail there, which the faults check of each signoff run holds.
    * - R6
      - A tail device makes the common mode unstable near 3 to 3.5 GHz.
      - high

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 set corners {tt ss_cold ss_hot ff_cold ss_hot_rc_low}
 
-# [[spec]] tables of a TOML file: name, min, max, unit, stretch, about
+# [[spec]] rows of a TOML file
 proc spec_rows {path} {
     set channel [open $path r]
     set lines [split [read $channel] "\n"]
@@ -27,7 +27,7 @@ proc spec_rows {path} {
             }
             continue
         }
-        if {$in_spec && [regexp {^(name|min|max|unit|stretch|about)\s*=\s*(.*)$} $line -> key value]} {
+        if {$in_spec && [regexp {^(name|figure|min|max|unit|stretch|about)\s*=\s*(.*)$} $line -> key value]} {
             dict set row $key [string trim $value {"}]
         }
     }
@@ -138,6 +138,9 @@ rf::main results_table.tcl {
             }
         }
         set source [expr {[llength $sources] ? [join $sources ", "] : "not measured"}]
+        if {[llength $sources] && [dict exists $row figure] && [string match model.* [dict get $row figure]]} {
+            set source "model against the $source"
+        }
         lappend table "| $name | $limit | [join $cells { | }] | $source |"
     }
 
