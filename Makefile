@@ -93,10 +93,10 @@ gate-split: | build
 	done
 
 plots: sim
-	$(TCLSH) doc/plots/plot.tcl build/sim doc
+	$(TCLSH) doc/plots/plot.tcl sim build/sim doc
 
 model-plot:
-	$(TCLSH) doc/plots/model_plot.tcl build/model doc
+	$(TCLSH) doc/plots/plot.tcl model build/model doc
 
 # ------------------------------------------------------------------------------
 # Model records

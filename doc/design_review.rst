@@ -54,7 +54,7 @@ design, and the test or run that covers it with what that run showed.
      - Swapping the code bits moves the model error by only 0.6 dB.
      - medium
      - The model fault inverts both code pins at the top level.
-     - The fault code_pins_inverted of signoff/kazbandi.toml reruns model_error_db at every corner with the patch tests/faults/code_pins_inverted.patch. It must fail there, which the faults check of each signoff run holds.
+     - The fault code_pins_inverted of signoff/kazbandi.toml reruns model_error_db at every corner with the patch tests/faults/code_pins_inverted.patch. The run gives 1.97 to 3.73 dB at codes 0 and 3, so the row fails at every corner, and 0.67 to 1.43 dB at codes 1 and 2. Without the fault the row's worst is 0.13 dB (ss_hot).
    * - R6
      - A tail device makes the common mode unstable near 3 to 3.5 GHz.
      - high
@@ -74,7 +74,7 @@ design, and the test or run that covers it with what that run showed.
      - No planned run holds the binding rows to the extracted core, and only kind models judges them, on schematics.
      - high
      - signoff/kazbandi_core.toml of kind analog holds the drawn core to DRC, LVS and the noise figure at five corners, and kazbandi.toml runs every row with the core extracted.
-     - ``signoff run`` of signoff/kazbandi_core.toml gives SIGNOFF PASS, with zero DRC errors, an LVS match of 35 devices and 16 ports, nf_db of at most 3.86 dB and the layout fault caught. ``signoff run`` of signoff/kazbandi.toml meets every row with the extracted core, and only model_error_db is open.
+     - ``signoff run`` of signoff/kazbandi_core.toml gives SIGNOFF PASS, with zero DRC errors, an LVS match of 35 devices and 16 ports, nf_db of at most 3.86 dB and the layout fault caught. ``signoff run`` of signoff/kazbandi.toml meets every row with the extracted core, model_error_db included, and gives SIGNOFF PASS.
    * - C2
      - One body node for both devices of a pair makes the well's noise common mode, so the bench cannot see it.
      - medium

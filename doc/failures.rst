@@ -35,10 +35,11 @@ to the whole \|S21\| at tt.
 
 A de-Q resistor of 314 Ω differential widened the tank (worst centre below
 peak 0.61 dB) but took \|S21\| to 12.0 dB at ss_hot and 10.9 dB at the ss
-crossing with res and cap low, too close to the 10 dB limit. The buffer's
-gain was also low (note 4). The resistor is now 394 Ω and the buffer
-larger, which gave a worst \|S21\| of 15.6 dB and a worst centre below peak
-of 0.31 dB over the sign-off corners (before the change of note 12).
+crossing with res and cap low, too close to the specification's 10 dB. The
+buffer's gain was also low (note 4). The resistor is now 394 Ω and the
+buffer larger, which gave a worst \|S21\| of 15.6 dB and a worst centre
+below peak of 0.31 dB over the sign-off corners (before the change of
+note 12).
 
 4. Buffer gain within its first capacitance budget
 ==================================================
@@ -127,7 +128,7 @@ Three attempts were made at tt:
   gave −10.89, −10.81 and −10.68 dBm. Less gain did not help, so the input
   stage, not the buffer, sets the intercept.
 - More pair current, 2.4 mA a side, gave −10.09 dBm at 14.18 mW against
-  the 15 mW limit. It was rejected for its power.
+  the specification's 15 mW. It was rejected for its power.
 - A 150 fF MIM from gate to source of each input device (Cex), which lowers
   the input Q and so the gate swing, gave −9.16 dBm before retuning. After
   retuning Lg (7 nH), Ls (0.85 nH) and the tank, the signoff run gave
@@ -223,10 +224,10 @@ the gate node's wiring to 68 fF, and gp and gn now differ by under 2 fF.
 With the schematic repairs and the route and gate estimates in place, the
 worst \|S21\| was 10.9 dB at ss_hot_rc_low, code 0, before extraction. Two
 levers were tried on the sp bench there. A longer de-Q resistor (2.2 to
-2.6 µm) gave under 0.1 dB. More pair current, 2.3 mA a side instead of
-2.0, gave 0.95 dB of \|S21\| and 0.34 dB less NF at 13.4 mW at tt, within
-the 15 mW limit, and was kept. After extraction and the strap changes, a
-3.0 µm de-Q resistor gave another 0.9 dB there.
+2.6 µm) gave under 0.1 dB. More pair current, 2.3 mA a side instead of 2.0,
+gave 0.95 dB of \|S21\| and 0.34 dB less NF at 13.4 mW at tt, within the
+specification's 15 mW, and was kept. After extraction and the strap
+changes, a 3.0 µm de-Q resistor gave another 0.9 dB there.
 
 21. Inner node names of the extracted core
 ==========================================
