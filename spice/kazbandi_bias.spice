@@ -33,7 +33,7 @@ XCP pc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                 
 
 * pair half replica
 XM1R x vg vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32      $ six 3 um fingers of M1, 1/19.3
-XM3R y vcas x x sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32        $ six fingers of M3; own p-well in deep n-well, body at source
+XM3R y vcas x x sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32        $ six fingers of M3, own p-well in deep n-well, body at source
 
 * folding cascode
 XMPC vg pc y y sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74       $ 25 uA, own n-well tied to y, short L keeps the pole at y above the loop's crossover
