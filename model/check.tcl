@@ -416,12 +416,10 @@ rf::main check.tcl {
     }
 
     # S21 against the transistors
-    set table [check::table sp.dat]
     set s21_error 0.0
     set compared 0
-    set row -1
-    foreach f [rf::scale $table frequency] {
-        incr row
+    foreach point [rf::dd_db [check::table sp.dat]] {
+        lassign $point f s21
         if {$f < [lindex $check::compare 0] - 1.0 || $f > [lindex $check::compare 1] + 1.0} {
             continue
         }
@@ -429,8 +427,6 @@ rf::main check.tcl {
         if {![dict exists $model $code $key]} {
             error "the model has no point at [expr {$f / 1e9}] GHz"
         }
-        set dd [rf::mixed_mode [rf::four_port $table $row] dd]
-        set s21 [rf::db20 [rf::cabs [lindex $dd 1 0]]]
         set s21_error [expr {max($s21_error, abs([lindex [dict get $model $code $key] 0] - $s21))}]
         incr compared
     }

@@ -348,6 +348,18 @@ proc rf::mixed_mode {matrix mode} {
     return $result
 }
 
+# |Sdd21| and |Sdd11| in dB at every row, as {f s21_db s11_db}
+proc rf::dd_db {table} {
+    set rows {}
+    set row 0
+    foreach f [scale $table frequency] {
+        set dd [mixed_mode [four_port $table $row] dd]
+        lappend rows [list $f [db20 [cabs [lindex $dd 1 0]]] [db20 [cabs [lindex $dd 0 0]]]]
+        incr row
+    }
+    return $rows
+}
+
 # Rollett stability factor
 proc rf::stability_k {two_port} {
     lassign [lindex $two_port 0] s11 s12

@@ -13,10 +13,9 @@ rf::main sp.tcl {
     # Differential gain and match per frequency
     set s21_db {}
     set s11_db {}
-    for {set row 0} {$row < [llength $frequencies]} {incr row} {
-        set dd [rf::mixed_mode [rf::four_port $table $row] dd]
-        lappend s21_db [rf::db20 [rf::cabs [lindex $dd 1 0]]]
-        lappend s11_db [rf::db20 [rf::cabs [lindex $dd 0 0]]]
+    foreach point [rf::dd_db $table] {
+        lappend s21_db [lindex $point 1]
+        lappend s11_db [lindex $point 2]
     }
 
     # Centre and peak

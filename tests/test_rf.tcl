@@ -148,6 +148,34 @@ test mixed-mode-positions {S11 lands in m11, S13 in m12, S33 in m22} -body {
             [lindex [rf::mixed_mode [unit_four_port 3 3] dd] 1 0]]
 } -result {{0.5 0} {0.5 0} {0.5 0} {0 0}}
 
+test dd-db-rows {each row gives its frequency, |Sdd21| and |Sdd11| in dB} -body {
+    set names frequency
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            lappend names S_${i}_${j} S_${i}_${j}
+        }
+    }
+    set rows {}
+    foreach f {1e9 2e9} s31 {2.0 4.0} {
+        set row [list $f]
+        foreach i {1 2 3 4} {
+            foreach j {1 2 3 4} {
+                if {($i == 3 && $j == 1) || ($i == 4 && $j == 2)} {
+                    lappend row $s31 0.0
+                } elseif {$i == $j && $i <= 2} {
+                    lappend row 0.1 0.0
+                } else {
+                    lappend row 0.0 0.0
+                }
+            }
+        }
+        lappend rows $row
+    }
+    set path [file join [support::new_folder dd_db] sp.dat]
+    support::write_data $path $names $rows
+    support::digits [rf::dd_db [rf::read_data $path]]
+} -result {{1000000000.0 6.0206 -20} {2000000000.0 12.0412 -20}}
+
 test k-series-resistor {a series 50 ohm between 50 ohm ports has K = 1} -body {
     support::near K [rf::stability_k {{{0.3333333333 0} {0.6666666667 0}} {{0.6666666667 0} {0.3333333333 0}}}] 1.0 1e-8
 } -result {}

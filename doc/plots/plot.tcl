@@ -16,17 +16,10 @@ proc need_folder {folder} {
 
 # |Sdd21| and |Sdd11| in dB against frequency in GHz
 proc sp_curves {folder} {
-    set table [rf::read_data [file join $folder sp.dat]]
-    set rows {}
-    set index 0
-    foreach f [rf::scale $table frequency] {
-        set matrix [rf::mixed_mode [rf::four_port $table $index] dd]
-        set s21 [rf::db20 [rf::cabs [lindex $matrix 1 0]]]
-        set s11 [rf::db20 [rf::cabs [lindex $matrix 0 0]]]
-        lappend rows [format "%.4f %.4f %.4f" [expr {$f / 1e9}] $s21 $s11]
-        incr index
+    lmap point [rf::dd_db [rf::read_data [file join $folder sp.dat]]] {
+        lassign $point f s21 s11
+        format "%.4f %.4f %.4f" [expr {$f / 1e9}] $s21 $s11
     }
-    return $rows
 }
 
 # noise figure in dB against frequency in GHz
