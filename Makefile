@@ -73,6 +73,30 @@ crossings: layout | build
 	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,function_db,startup_us \
 	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)-$(c)/spec/values.csv))
 
+# Every binding row with iref 10% below and above its 50 uA, at the worst
+# noise corner and at tt. Power has a limit at tt alone, so it runs there.
+REFERENCE_CURRENTS := 45e-6 55e-6
+REFERENCE_CORNERS  := ss_hot_rc_low tt
+REFERENCE_BENCHES  := sp noise stability compression function startup power
+REFERENCE_DIR      ?= build/reference
+
+.PHONY: reference
+reference: layout | build
+	@mkdir -p $(REFERENCE_DIR); values=; \
+	for iref in $(REFERENCE_CURRENTS); do \
+	  for corner in $(REFERENCE_CORNERS); do \
+	    for bench in $(REFERENCE_BENCHES); do \
+	      if [ $$bench = power ] && [ $$corner != tt ]; then continue; fi; \
+	      codes=; case $$bench in sp|noise|stability|function) codes="--at code=0,1,2,3";; esac; \
+	      run=$(REFERENCE_DIR)/$$bench-$$corner-$$iref; \
+	      $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner $$codes --at iref_a=$$iref --samples 0 -j 2 --out $$run \
+	        > $$run.log 2>&1 || { cat $$run.log; exit 1; }; \
+	      values="$$values $$run/spec/values.csv"; \
+	    done; \
+	  done; \
+	done; \
+	$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,function_db,startup_us,power_mw $$values
+
 # The same gate resistance at the gates of M1 and M2 (a patched copy) and
 # scaled at the core's input port (the design), on the schematic at the
 # worst noise corner.
@@ -90,6 +114,33 @@ gate-split: | build
 	        | grep "^$$bench ss_hot_rc_low code=0:" | sed "s/^/rg=$$value at the $$place: /" || exit 1; \
 	    done; \
 	  done; \
+	done
+
+# ------------------------------------------------------------------------------
+# Absolute maximum input
+# ------------------------------------------------------------------------------
+
+# The blocker bench at code 0 over rising input levels, on the core drawn in
+# build/layout (BLOCKER_FLAGS=--schematic runs the schematic). The absolute
+# maximum input is the highest level up to which every margin is at least 0 V.
+BLOCKER_LEVELS  := -10,-9.5,-9,-8.5,-8,-7,-6,-4,-2
+BLOCKER_CORNERS := tt ss_cold
+BLOCKER_FLAGS   ?=
+
+.PHONY: blocker-sweep
+blocker-sweep: | build
+	@for corner in $(BLOCKER_CORNERS); do \
+	  log=build/blocker-sweep-$$corner.log; \
+	  $(SIGNOFF) sim $(CONFIG) blocker --corner $$corner --at code=0 --at pin=$(BLOCKER_LEVELS) $(BLOCKER_FLAGS) \
+	    -j 2 --out build/blocker-sweep/$$corner > $$log 2>&1; \
+	  grep "^blocker $$corner code=0.0 pin=" $$log | awk -v corner=$$corner -v levels=$$(echo $(BLOCKER_LEVELS) | tr , ' ' | wc -w) ' \
+	    match($$0, / pin=[-0-9.]+:/) { pin = substr($$0, RSTART + 5, RLENGTH - 6) } \
+	    match($$0, /margin_v=[-0-9.e+]+/) { margin = substr($$0, RSTART + 9, RLENGTH - 9); count++; \
+	      printf "blocker-sweep %s pin=%g dBm: margin_v=%s\n", corner, pin, margin; \
+	      if (margin + 0 < 0) failed = 1; else if (!failed) highest = pin } \
+	    END { if (count != levels) { print "blocker-sweep " corner ": " count " of " levels " levels gave a margin"; exit 1 } \
+	      if (highest == "") print "absolute maximum input at " corner ": below the lowest level"; \
+	      else print "absolute maximum input at " corner ": " highest " dBm" }' || { cat $$log; exit 1; }; \
 	done
 
 plots: sim

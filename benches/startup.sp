@@ -4,12 +4,14 @@
 * ------------------------------------------------------------------------------
 .include ../spice/kazbandi.spice
 .param code   = 0
-.param iref_a = 0
+.param iref_a = 50u
 
 * supply and reference ramp
 * The reference current ramps with the supply, as a bandgap's output would.
+* Iramp falls from iref_a to zero against the steady reference of dut.inc,
+* so the net reference rises from zero to iref_a over the supply ramp.
 Vdd    vdd  0    pwl(0 0 1u {vdd})
-Iramp  vdd  iref pwl(0 0 1u 50u)
+Iramp  iref vdd  pwl(0 {iref_a} 1u 0)
 .include common/dut.inc
 
 * quiet differential input, 50 ohm a side

@@ -252,3 +252,108 @@ core), with the rest at 0.21 of F − 1 against 0.11 for the cascodes and
 wells alone. The check now puts every transistor and resistor of the core
 in a group by its nets, and leaves the core's tank parts to the tank term.
 The NF error fell to 0.06 dB, and the S21 error stayed at 0.11 dB.
+
+23. Wiring resistance of the first drawn core
+=============================================
+
+The signed-off core was extracted with signoff's ``parasitics = "rc"`` and
+run through the sp and noise benches at tt (``signoff sim`` with a
+resistance-extracted copy of the core's configuration). \|S21\| fell from
+15.02 to 12.33 dB at code 0 and from 15.80 to 12.29 dB at code 3, and NF
+rose from 2.80 to 3.59 dB at code 0. Setting the resistors of one group of
+nets to a thousandth in a copy of that run's netlist gave back 1.43 dB of
+\|S21\| for the tank nets, 0.68 dB for the sources, 0.36 dB for the gates
+and 0.26 dB for the cascode sources, and 0.31, 0.25 and 0.15 dB of NF for
+the gates, sources and tank. The tank MIMs hung on 0.8 µm metal4 buses
+about 130 µm long, the source and gate stubs ran through narrow columns
+beside the pair, and the stripes of the pair were contacted at one end.
+The RF paths were redrawn as Section 6 of the datasheet describes: vertical
+metal4 and metal5 straps over the devices, mirrored for p and n, bars
+doubled in metal3 with via arrays, stripes contacted along their width, and
+3 µm buses of metal4 under metal5.
+
+24. First redraw shorted every net
+==================================
+
+The first redrawn core failed LVS with every port shorted to the
+substrate. Extracting copies with metal5, then metal4 and metal3, then
+metal2 removed still merged the pair's stripes with vss, so the fault lay
+in metal1 or below. Three calls of the via-stack helper at the new
+resistor landings passed their corners in the wrong order and drew metal1
+to metal3 plates across the pair. The calls were corrected.
+
+25. Anchored contact coverage read as a number
+==============================================
+
+The switches' contact coverage, a signed percentage that anchors the
+generator's contacts to one end of each stripe, was built inside a Tcl
+expression, which turned "+18" into 18. The generator then centred the
+contacts, away from the bars, and LVS found the switches' stripes open. The
+coverage is now passed as the signed string.
+
+26. Switch stripes contacted at one end
+=======================================
+
+After the pair was redrawn, the resistance-extracted core was 0.31 to
+0.60 dB below the capacitance-only core in \|S21\| at tt, growing with the
+code. The extraction put 10 to 15 Ω (bit 1) and 19 to 32 Ω (bit 0) between
+the units' bottom plates and the switch stripes, as much again as the
+switches' own on-resistance, because each stripe was contacted over 18% of
+its width at one end. Stripes contacted along their whole width, with the
+units landing at the bars' outer ends, brought it to 4.4 to 16 Ω and the
+difference at code 3 to 0.45 dB.
+
+27. Gate poly in the resistance extraction
+==========================================
+
+With the straps and landings redrawn, the gate net still read 7.2 Ω from
+Cc to the fingers. Magic's resistance extraction gives each finger a
+lumped 702.75 Ω from its poly contact to the finger's centre: the contact
+(152 Ω), the lead and half the finger's poly. That is more than the
+distributed R_sq·W_f/(3·L) of 321 Ω that the gate estimate holds, so where
+the resistance-extracted core is simulated the estimate keeps nothing
+(spice/parasitics_rc.spice) and the extraction's figure stands. It
+overstates the gate by about 1.4 Ω a device.
+
+28. Tank and input retuned on the redrawn core
+==============================================
+
+The redrawn core put the \|S21\| peaks 15 to 20 MHz below the band centres
+at tt (capacitance-only extraction), from the straps over the cascodes and
+the wider buses, and S11 at code 0 rose from −12.45 to −10.36 dB because the
+metal4 gate straps over the pair add about 30 fF to each gate node. The
+fixed tank MIMs went from 9.9 to 9.5 µm, and Lg from 6.6 to 6.0 nH, which
+also lowered the worst NF (ss_hot_rc_low, code 0, resistance-extracted
+core) from 4.28 to 4.14 dB.
+
+29. Device voltages under a blocker
+===================================
+
+A −10 dBm tone at 2.45 GHz took the off switch's nodes, held at vss, to
+−0.61 to −0.80 V, so its channel and junctions conducted (margin −0.32 to
+−0.49 V at code 0 over the five corners, schematic core). Three designs
+were tried on the blocker bench.
+
+First, inverters from vdd gave each bit's level, vg when off and vss when
+on. The code pins, fed through 1 kΩ, swung 0.2 to 0.3 V through the
+switch's gate capacitance, and an inverter from vdd has the whole supply
+across one device, so the margin was −0.024 V at tt, code 0, and −0.22 V
+at ff_cold.
+
+Second, the inverter was powered from vg and each switch gate reached its
+pin through 21 kΩ. Code 0 reached a margin of at least 0.40 V at the five
+corners, but codes 1 to 3 stayed at −0.001 to −0.122 V: the tank's
+common-mode swing reached the on switch's nodes through the MIMs, and the
+drain junction to a well held at vss was forward-biased past 0.3 V. A
+pfet_01v8_lvt at 0.15 µm also had no model; its least length is 0.35 µm.
+
+Third, each switch's well was tied to vss through 21 kΩ, so that it
+follows the switch nodes at RF (the drawn core, capacitance-only
+extraction). Codes 1 to 3 then keep at least 0.13 V at tt and 0.28 V at
+the slow corners, but at ff_cold they reach −0.037 to −0.048 V. There the
+code pin sits at VDD, 1.98 V, across the on switch's gate and source and
+across the level pfet's gate and drain, both of whose other terminals are
+at vss, so the margin is zero before any signal and the least ripple makes
+it negative. With the on switch's nodes at vss and its gate at the code
+pin, the row cannot be met at ff_cold for the codes that close a switch;
+it stays in signoff/pending with this figure.

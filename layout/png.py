@@ -22,6 +22,7 @@ LAYERS = [
     ((70, 20), 0x00acc1, 3),   # metal3
     ((89, 44), 0xfbc02d, 2),   # MIM top plate
     ((71, 20), 0xff7043, 3),   # metal4
+    ((72, 20), 0x5d4037, 4),   # metal5
 ]
 
 view = lay.LayoutView()

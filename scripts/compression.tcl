@@ -12,21 +12,23 @@ set drive_step_db   20.0
 set drive_tolerance 0.2
 
 # Gain and available drive of one run
-proc measure {name settle} {
+proc measure {name settle first last} {
     global frequency source_ohm
     set table [rf::read_data [rf::run_file $name]]
     set times [rf::scale $table time]
+    rf::check_span $times $first $last $name
     set vin  [rf::dft $times [rf::column $table vin]  $frequency $settle]
     set vout [rf::dft $times [rf::column $table vout] $frequency $settle]
     return [list [rf::transducer_gain_db $vin $vout] [rf::available_dbm [rf::cabs $vin] $source_ohm]]
 }
 
 rf::main compression.tcl {
-    set options [rf::options $argv {settle 4e-9}]
+    set options [rf::options $argv {settle 4e-9 first 0 last 12e-9}]
     set settle [dict get $options settle]
+    set span [list [dict get $options first] [dict get $options last]]
 
-    lassign [measure comp_lo.dat $settle] gain_lo drive_lo
-    lassign [measure comp_hi.dat $settle] gain_hi drive_hi
+    lassign [measure comp_lo.dat $settle {*}$span] gain_lo drive_lo
+    lassign [measure comp_hi.dat $settle {*}$span] gain_hi drive_hi
 
     # A run at the wrong drive still gives a gain change, often a small
     # one, so the figure is withheld unless both drives are right.

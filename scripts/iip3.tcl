@@ -21,10 +21,11 @@ set slope_tolerance 0.2
 
 # Tone input power (dBm, mean of the two tones) and output amplitudes
 # in dB of one run
-proc measure {name settle} {
+proc measure {name settle first last} {
     global tone_lo tone_hi product_lo product_hi window source_ohm tone_balance
     set table [rf::read_data [rf::run_file $name]]
     set times [rf::scale $table time]
+    rf::check_span $times $first $last $name
     set vin  [rf::column $table vin]
     set vout [rf::column $table vout]
 
@@ -52,11 +53,12 @@ proc intercepts {run} {
 }
 
 rf::main iip3.tcl {
-    set options [rf::options $argv {settle 4e-9}]
+    set options [rf::options $argv {settle 4e-9 first 0 last 110e-9}]
     set settle [dict get $options settle]
+    set span [list [dict get $options first] [dict get $options last]]
 
-    set low  [measure iip3_low.dat  $settle]
-    set high [measure iip3_high.dat $settle]
+    set low  [measure iip3_low.dat  $settle {*}$span]
+    set high [measure iip3_high.dat $settle {*}$span]
 
     set step [expr {[dict get $high pin] - [dict get $low pin]}]
     if {$step < $level_step_min} {

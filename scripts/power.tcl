@@ -5,10 +5,11 @@
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
 rf::main power.tcl {
-    set options [rf::options $argv {span 20e-9}]
+    set options [rf::options $argv {span 20e-9 first 0 last 200e-9}]
     set vdd [rf::positive [rf::env SIGNOFF_VDD] SIGNOFF_VDD]
     set table [rf::read_data [rf::run_file power.dat]]
     set times [rf::scale $table time]
+    rf::check_span $times [dict get $options first] [dict get $options last] power.dat
 
     set current [rf::tail_mean $times [rf::column $table isupply] [dict get $options span]]
     if {$current <= 0.0} {

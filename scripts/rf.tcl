@@ -18,6 +18,15 @@ namespace eval rf {
     }
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # Sweep end tolerance, relative to the larger end
+    # wrdata writes nine to eleven significant digits, so 1e-6 clears its
+    # rounding and stays well under one sweep or print step of any bench.
+    variable span_tolerance 1e-6
+
+    # Figures held until the script's body has finished
+    variable figures    {}
+    variable collecting 0
 }
 
 # ------------------------------------------------------------------------------
@@ -167,6 +176,33 @@ proc rf::scale {table want} {
     return [dict get $table data $name]
 }
 
+# Sweep ends against the bench's promise
+proc rf::check_span {values first last what {tolerance ""}} {
+    variable span_tolerance
+    if {$tolerance eq ""} {
+        set tolerance $span_tolerance
+    }
+    set first     [number $first "first scale value of $what"]
+    set last      [number $last "last scale value of $what"]
+    set tolerance [positive $tolerance "span tolerance of $what"]
+    if {$last <= $first} {
+        error "$what: the promised sweep must rise, got $first to $last"
+    }
+    if {[llength $values] < 2} {
+        error "$what: a sweep from $first to $last needs two or more points, got [llength $values]"
+    }
+    set slack [expr {$tolerance * max(abs($first), abs($last))}]
+    set have_first [number [lindex $values 0] "first scale value of $what"]
+    set have_last  [number [lindex $values end] "last scale value of $what"]
+    if {abs($have_first - $first) > $slack} {
+        error "$what starts at $have_first, expected $first"
+    }
+    if {abs($have_last - $last) > $slack} {
+        error "$what ends at $have_last, expected $last"
+    }
+    return [llength $values]
+}
+
 # ------------------------------------------------------------------------------
 # Complex arithmetic
 # ------------------------------------------------------------------------------
@@ -254,6 +290,13 @@ proc rf::interp {xs ys x} {
     }
     set fraction [expr {min(1.0, max(0.0, ($x - $x0) / ($x1 - $x0)))}]
     return [expr {$y0 + $fraction * ($y1 - $y0)}]
+}
+
+# Complex values, real and imaginary parts apart
+proc rf::interp_complex {xs zs x} {
+    set re [interp $xs [lmap z $zs {lindex $z 0}] $x]
+    set im [interp $xs [lmap z $zs {lindex $z 1}] $x]
+    return [list $re $im]
 }
 
 # ------------------------------------------------------------------------------
@@ -375,6 +418,35 @@ proc rf::stability_k {two_port} {
     return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $ad * $ad) / (2.0 * $loop)}]
 }
 
+# Mixed-mode entry of a single-ended four-port
+# Each mode weights the p and n entries of its port pair, d by +1 and -1
+# and c by +1 and +1, and the entry is half the weighted sum. Sdd21 is then
+# (S31 - S32 - S41 + S42) / 2, as in rf::mixed_mode, and the conversion
+# from common mode in to differential out is
+# Sdc21 = (S31 + S32 - S41 - S42) / 2.
+proc rf::mode_entry {matrix out_mode in_mode out_port in_port} {
+    set weights {d {1.0 -1.0} c {1.0 1.0}}
+    foreach mode [list $out_mode $in_mode] {
+        if {![dict exists $weights $mode]} {
+            error "mode must be d or c, got \"$mode\""
+        }
+    }
+    foreach port [list $out_port $in_port] {
+        if {$port ni {1 2}} {
+            error "mixed-mode port must be 1 or 2, got \"$port\""
+        }
+    }
+    set sum {0.0 0.0}
+    foreach i [list [expr {2 * $out_port - 1}] [expr {2 * $out_port}]] \
+            out_weight [dict get $weights $out_mode] {
+        foreach j [list [expr {2 * $in_port - 1}] [expr {2 * $in_port}]] \
+                in_weight [dict get $weights $in_mode] {
+            set sum [cadd $sum [cscale [dict get $matrix "$i $j"] [expr {$out_weight * $in_weight}]]]
+        }
+    }
+    return [cscale $sum 0.5]
+}
+
 # Edwards-Sinsky mu
 proc rf::stability_mu {two_port} {
     lassign [lindex $two_port 0] s11 s12
@@ -386,6 +458,19 @@ proc rf::stability_mu {two_port} {
     }
     set a11 [cabs $s11]
     return [expr {(1.0 - $a11 * $a11) / $denominator}]
+}
+
+# Edwards-Sinsky mu', source side
+proc rf::stability_mu_prime {two_port} {
+    lassign [lindex $two_port 0] s11 s12
+    lassign [lindex $two_port 1] s21 s22
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s11 [cmul $delta [conj $s22]]]] + [cabs [cmul $s21 $s12]]}]
+    if {$denominator == 0.0} {
+        error "mu' is undefined for a two-port with S11 = Delta*conj(S22) and S12*S21 = 0"
+    }
+    set a22 [cabs $s22]
+    return [expr {(1.0 - $a22 * $a22) / $denominator}]
 }
 
 # ------------------------------------------------------------------------------
@@ -573,16 +658,34 @@ proc rf::options {arguments defaults} {
 }
 
 # One "name = value" line
+# Inside rf::main the line is held until the whole body has run, so a
+# script that fails after its first figure prints none.
 proc rf::figure {name value} {
+    variable figures
+    variable collecting
     set value [number $value "figure $name"]
-    puts [format "%s = %.6g" $name $value]
+    set line [format "%s = %.6g" $name $value]
+    if {$collecting} {
+        lappend figures $line
+    } else {
+        puts $line
+    }
 }
 
 # Errors exit non-zero
 proc rf::main {script body} {
-    if {[catch {uplevel #0 $body} message]} {
+    variable figures
+    variable collecting
+    set figures {}
+    set collecting 1
+    set status [catch {uplevel #0 $body} message]
+    set collecting 0
+    if {$status} {
         puts stderr "$script: $message"
         exit 1
+    }
+    foreach line $figures {
+        puts $line
     }
     flush stdout
     exit 0

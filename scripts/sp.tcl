@@ -5,10 +5,11 @@
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
 rf::main sp.tcl {
-    rf::options $argv {}
+    set options [rf::options $argv {first 1.8e9 last 3.2e9}]
     set centre [rf::band_centre [rf::env SIGNOFF_CODE]]
     set table [rf::read_data [rf::run_file sp.dat]]
     set frequencies [rf::scale $table frequency]
+    rf::check_span $frequencies [dict get $options first] [dict get $options last] sp.dat
 
     # Differential gain and match per frequency
     set s21_db {}

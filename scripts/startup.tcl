@@ -30,11 +30,14 @@ proc last_outside {times excess} {
     return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1)}]
 }
 
+# With uic ngspice writes no point at 0, so the bench's run starts at its
+# first step (10 ps).
 rf::main startup.tcl {
-    set options [rf::options $argv {ramp ""}]
+    set options [rf::options $argv {ramp "" first 1e-11 last 5e-6}]
     set ramp [dict get $options ramp]
     set table [rf::read_data [rf::run_file startup.dat]]
     set times [rf::scale $table time]
+    rf::check_span $times [dict get $options first] [dict get $options last] startup.dat
     if {$ramp < [lindex $times 0] || $ramp >= [lindex $times end]} {
         error "ramp end $ramp s lies outside the run ([lindex $times 0] to [lindex $times end] s)"
     }

@@ -31,9 +31,13 @@
 * wiring. The extracted gate node carries about 67 fF of wiring and
 * fringe besides Cc, which would lower the share to about 0.47, so the
 * value below overstates the gate resistance a little.
+*
+* The resistance-extracted core already holds the contacts, the straps and
+* more than the poly under the fingers, so there the configuration sets
+* gate_in_extraction and the port resistor becomes a short.
 .param rg_device = {(48.2*3/(3*0.15) + 152 + 9.3)/116 + 0.125*27.6/0.4/3/4}
 .param rg_share  = 0.61
-.param rg_port   = {rg_device*rg_share}
+.param rg_port   = {gate_in_extraction ? 1m : rg_device*rg_share}
 
 .subckt gate_estimate a b
 Rgate  a  b  {rg_port}

@@ -12,8 +12,8 @@
 .subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
 
 * gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
-XLgp  inp  lgp  lumped_inductor l=6.6n
-XLgn  inn  lgn  lumped_inductor l=6.6n
+XLgp  inp  lgp  lumped_inductor l=6.0n
+XLgn  inn  lgn  lumped_inductor l=6.0n
 
 * source inductors, Ls sets the 50 ohm real part
 XLsp  lsp  vss  lumped_inductor l=0.85n
@@ -40,10 +40,10 @@ Xcore gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss kazbandi_c
 
 * well estimate, one network a p-well island
 * Input wells sit at ground and cascode wells one Vgs below the supply.
-Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd} area=452.68 perim=148.72 c_extracted=61f
-Xw2   pw2  vdd  vss  well_estimate vr={vdd}  vdnw={vdd} c_extracted=43f
+Xw1   pw1  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
+Xw2   pw2  vdd  vss  well_estimate vr={vdd}  vdnw={vdd}
 Xw3   pw3  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
-Xw4   pw4  vdd  vss  well_estimate vr=0.75   vdnw={vdd} c_extracted=40f
+Xw4   pw4  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
 
 * output buffer and bias
 Xbuf  dp dn outp outn vbf vdd vss kazbandi_buffer

@@ -6,13 +6,13 @@
 
 .subckt kazbandi_core inp inn sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd vss
 Xpair  inp inn sp sn dp dn vg vcas pw1 pw2 pw3 pw4 vdd vss kazbandi_pair
-Xarray dp dn code0 code1 vdd vss kazbandi_cap_array
+Xarray dp dn code0 code1 vg vdd vss kazbandi_cap_array
 
 * fixed tank capacitance
 * The two MIMs are turned opposite ways, so each tank node carries one
 * bottom plate.
-XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+XCtp  dp  dn  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+XCtn  dn  dp  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * de-Q resistor
 * 485 ohm differential at tt (passives bench). It was lengthened from 2.2 um

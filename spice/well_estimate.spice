@@ -15,9 +15,8 @@
 *
 * Drawn geometry, measured on the core that layout/kazbandi_core.tcl draws:
 *
-*   island of M2, M3 or M4  two halves, 301.00 um2, perimeter 138.44 um
-*   island of M1            two halves with the row-end dummies,
-*                           452.68 um2, perimeter 148.72 um
+*   island of M1 to M4      two halves, 301.00 um2, perimeter 138.44 um,
+*                           the row-end dummies in islands of their own
 *   half-device island      28.98 um of fingers by 4.4 um between the tap
 *                           ring's long sides, 2.2 um from the middle of a
 *                           finger to the ring
@@ -26,15 +25,15 @@
 *                           taken out at both long sides of the ring,
 *                           4400 x 4.4 / (12 x 28.98) = 55.7 ohm
 *   spreading, an island    two halves in parallel, 28 ohm
-*   deep n-well             9911 um2, perimeter 420.4 um, shared evenly by
-*                           the four islands' networks
+*   deep n-well             11591 um2, perimeter 456.3 um, shared evenly
+*                           by the four islands' networks
 *   deep n-well contact     2200 ohm/sq, radial from an island (radius
 *                           9.8 um) to the ring 35.7 um away,
 *                           2200 / (2 pi) x ln(35.7 / 9.8) = 450 ohm
 *
 * Magic extracts each island's overlap with the deep n-well as a capacitor
-* straight to vdd (c_extracted, 61, 43, 41 and 40 fF for the islands of M1
-* to M4 in the extracted core), so the junction behind the spreading
+* straight to vdd (c_extracted, 39.6, 39.9, 40.8 and 39.8 fF for the islands
+* of M1 to M4 in the extracted core), so the junction behind the spreading
 * resistance is the kit's junction at its bias less that part. Magic puts
 * the deep n-well's own junction to the substrate between vdd and vss,
 * which the benches' ideal supply shorts, so only this network's share of
@@ -44,7 +43,7 @@
 * noise bench can give the share of the noise figure that the wells take.
 .param well_noise = 1
 
-.subckt well_estimate pw vdd vss rspread=28 area=301 perim=138.44 c_extracted=41f dnw_area=2478 dnw_perim=105 rdnw=450 vr=1.8 vdnw=1.8
+.subckt well_estimate pw vdd vss rspread=28 area=301 perim=138.44 c_extracted=40f dnw_area=2898 dnw_perim=114 rdnw=450 vr=1.8 vdnw=1.8
 .param c_well = {area*sw_pw_dnw_cj*1e-12*pow(1+vr/0.58758, -0.33982)
 +              + perim*3.743e-16*sw_func_pw_dnw_cj*pow(1+vr/0.5348, -0.23357)
 +              - c_extracted}

@@ -131,6 +131,8 @@ proc support::run_post {name folder {environment {}} {arguments {}}} {
     }
     set code 0
     if {$status} {
+        # exec appends this line to the stdout of a child that exits non-zero
+        regsub {\n?child process exited abnormally$} $output "" output
         set code -1
         set error_code [dict get $options -errorcode]
         if {[lindex $error_code 0] eq "CHILDSTATUS"} {
@@ -173,9 +175,10 @@ proc support::figure {result name} {
     return [dict get $result figures $name]
 }
 
-# Status and a short stderr excerpt of a run that must fail
+# Flags of a run that must fail. The first is 1 when it exited non-zero
+# and printed nothing, the second when it said why on stderr.
 proc support::failure {result} {
-    return [list [expr {[dict get $result status] != 0}] \
+    return [list [expr {[dict get $result status] != 0 && [string trim [dict get $result stdout]] eq ""}] \
             [expr {[string trim [dict get $result stderr]] ne ""}]]
 }
 
@@ -220,6 +223,23 @@ proc support::garble {source target row field value} {
     set channel [open $target w]
     puts $channel [join $lines "\n"]
     close $channel
+}
+
+# Keeps data rows first to last (1 is the first after the header, end
+# allowed) under the header
+proc support::cut_rows {source target first last} {
+    set channel [open $source r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    set rows [lrange $lines 1 end]
+    if {$last ne "end"} {
+        set last [expr {$last - 1}]
+    }
+    set kept [lrange $rows [expr {$first - 1}] $last]
+    set channel [open $target w]
+    puts $channel [join [list [lindex $lines 0] {*}$kept] "\n"]
+    close $channel
+    return [llength $kept]
 }
 
 # ------------------------------------------------------------------------------
@@ -307,6 +327,17 @@ proc support::m2::mu_factor {s} {
     set near [::support::c::mod [::support::c::sub $s22 [::support::c::mul $delta [::support::c::conj $s11]]]]
     set loop [::support::c::mod [::support::c::mul $s21 $s12]]
     return [expr {(1 - $m11**2) / ($near + $loop)}]
+}
+
+# Edwards-Sinsky mu' (source side) written out from its definition
+proc support::m2::mu_prime_factor {s} {
+    lassign [lindex $s 0] s11 s12
+    lassign [lindex $s 1] s21 s22
+    set delta [::support::c::sub [::support::c::mul $s11 $s22] [::support::c::mul $s12 $s21]]
+    set m22 [::support::c::mod $s22]
+    set near [::support::c::mod [::support::c::sub $s11 [::support::c::mul $delta [::support::c::conj $s22]]]]
+    set loop [::support::c::mod [::support::c::mul $s21 $s12]]
+    return [expr {(1 - $m22**2) / ($near + $loop)}]
 }
 
 # ------------------------------------------------------------------------------

@@ -61,10 +61,12 @@ proc valid_inputs {script folder} {
             return stab.dat
         }
         noise {
-            set rows [lmap f {2.0e9 2.5e9 3.0e9} {list $f 1.5e-9 4.5e-9}]
-            support::write_data [file join $folder noise.dat] \
-                    {frequency inoise_spectrum onoise_spectrum} $rows
-            return noise.dat
+            foreach file {noise.dat noise_quiet_wells.dat} density {1.5e-9 1.4e-9} {
+                set rows [lmap f {2.35e9 2.40e9 2.45e9 2.50e9 2.55e9} {list $f $density 4.5e-9}]
+                support::write_data [file join $folder $file] \
+                        {frequency inoise_spectrum onoise_spectrum} $rows
+            }
+            return {noise.dat noise_quiet_wells.dat}
         }
         compression {
             sine_file [file join $folder comp_lo.dat] [support::emf -42] 5.0 2.45e9 12e-9
@@ -76,13 +78,13 @@ proc valid_inputs {script folder} {
             return func.dat
         }
         power {
-            set times [support::time_grid 40e-9 10e-12]
+            set times [support::time_grid 200e-9 50e-12]
             support::write_data [file join $folder power.dat] {time isupply} \
                     [support::zip $times [lmap t $times {expr {6e-3}}]]
             return power.dat
         }
         startup {
-            set times [support::time_grid 3e-6 2e-9]
+            set times [lreplace [support::time_grid 5e-6 2e-9] 0 0 1e-11]
             set rows [lmap t $times {list $t [expr {1e-3 * (1 - exp(-$t / 0.2e-6))}] 0.4 0.4}]
             support::write_data [file join $folder startup.dat] {time i_bias vb_1 vs_1} $rows
             return startup.dat
@@ -105,7 +107,7 @@ proc valid_inputs {script folder} {
 
 set environment {CODE 1 VDD 1.8 TEMP 27 CORNER tt}
 set arguments {
-    sp {} stability {} noise {} compression {} function {} power {}
+    sp {} stability {} noise {-wells 1} compression {} function {} power {}
     startup {-ramp 1e-6} iip3 {-settle 10e-9}
 }
 
@@ -195,6 +197,43 @@ dict for {script options} $arguments {
         }
         lsort -unique $outcomes
     } -result {{1 1}}
+}
+
+# ------------------------------------------------------------------------------
+# Sweeps that miss the bench's ends
+# ------------------------------------------------------------------------------
+
+# Failure flags, and whether stderr names the sweep end that is off
+proc span_refusal {result} {
+    list {*}[support::failure $result] \
+            [regexp {(starts|ends) at .*, expected} [dict get $result stderr]]
+}
+
+# Each input file in turn is cut and the others are left whole. An early
+# cut keeps the first half of the rows and a short one drops the last row.
+# A late cut drops the first half and a shifted one the first row.
+dict for {script options} $arguments {
+    foreach cut {early short late shifted} {
+        test failures-$script-cut-$cut "$script.tcl fails on a sweep cut $cut in any of its files" -body {
+            set source [support::new_folder ${script}_source]
+            set outcomes {}
+            foreach file [valid_inputs $script $source] {
+                set folder [support::new_folder ${script}_$cut]
+                valid_inputs $script $folder
+                set count [llength [support::rows [file join $source $file]]]
+                set half [expr {$count / 2}]
+                switch -- $cut {
+                    early   {set range [list 1 [expr {$count - $half}]]}
+                    short   {set range [list 1 [expr {$count - 1}]]}
+                    late    {set range [list [expr {$half + 1}] end]}
+                    shifted {set range {2 end}}
+                }
+                support::cut_rows [file join $source $file] [file join $folder $file] {*}$range
+                lappend outcomes [span_refusal [support::run_post $script $folder $environment $options]]
+            }
+            lsort -unique $outcomes
+        } -result {{1 1 1}}
+    }
 }
 
 if {![info exists ::support::driver]} {

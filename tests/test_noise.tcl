@@ -35,6 +35,9 @@ proc hand_nf_db {f values} {
     return [expr {10.0 * log10(1.0 + $ratio)}]
 }
 
+# The ladder deck sweeps 1.8 to 3.2 GHz, wider than the bench
+set ladder_span {-first 1.8e9 -last 3.2e9}
+
 proc run_ladder {name temperature} {
     set folder [support::new_folder $name]
     support::ngspice_case noise_ladder.sp $folder [dict merge $::ladder [list \
@@ -46,7 +49,7 @@ proc run_ladder {name temperature} {
 proc flat_noise {name density} {
     set folder [support::new_folder $name]
     set rows {}
-    foreach f {2.0e9 2.5e9 3.0e9} {
+    foreach f {2.35e9 2.45e9 2.55e9} {
         lappend rows [list $f $density [expr {3.0 * $density}]]
     }
     support::write_data [file join $folder noise.dat] \
@@ -62,7 +65,7 @@ test noise-ladder-every-code {nf_db matches the ladder's hand figure at each cen
     set folder [run_ladder ladder_tt 27]
     set messages {}
     foreach {code centre} {0 2.55e9 1 2.45e9 2 2.40e9 3 2.35e9} {
-        set result [support::run_post noise $folder [list CODE $code TEMP 27]]
+        set result [support::run_post noise $folder [list CODE $code TEMP 27] $ladder_span]
         lappend messages [support::near "nf_db code $code" \
                 [support::figure $result nf_db] [hand_nf_db $centre $ladder] 0.005]
     }
@@ -77,7 +80,7 @@ test noise-ladder-corners {the ladder at -20 and 85 C with numeric dtemp gives t
     set messages {}
     foreach temperature {-20 85} {
         set folder [run_ladder ladder_$temperature $temperature]
-        set result [support::run_post noise $folder [list CODE 1 TEMP $temperature]]
+        set result [support::run_post noise $folder [list CODE 1 TEMP $temperature] $ladder_span]
         lappend messages [support::near "nf_db at $temperature C" \
                 [support::figure $result nf_db] [hand_nf_db 2.45e9 $ladder] 0.005]
     }
@@ -144,7 +147,7 @@ proc well_pair {name} {
     set reference [expr {4.0 * $::boltzmann * 290.0 * 100.0}]
     set folder [flat_noise $name [expr {sqrt(2.0 * $reference)}]]
     set rows {}
-    foreach f {2.0e9 2.5e9 3.0e9} {
+    foreach f {2.35e9 2.45e9 2.55e9} {
         lappend rows [list $f [expr {sqrt($reference)}] 1e-9]
     }
     support::write_data [file join $folder noise_quiet_wells.dat] \
@@ -168,6 +171,39 @@ test noise-well-share-off {without -wells there is no well_noise_db figure} -bod
 test noise-well-share-missing {-wells 1 with no noise_quiet_wells.dat fails} -body {
     set folder [flat_noise wells_missing 1e-9]
     support::failure [support::run_post noise $folder {CODE 0} {-wells 1}]
+} -result {1 1}
+
+test noise-well-share-garbled {-wells 1 with a garbled or cut second file fails and prints no nf_db} -body {
+    set outcomes {}
+    foreach {name damage} {
+        word  {support::garble $quiet $quiet 2 1 garbage}
+        short {support::garble $quiet $quiet 2 1 ""}
+        cut   {support::cut_rows $whole $quiet 1 2}
+        late  {support::cut_rows $whole $quiet 2 end}
+    } {
+        set folder [well_pair wells_$name]
+        set quiet [file join $folder noise_quiet_wells.dat]
+        set whole [file join $folder whole.dat]
+        file copy $quiet $whole
+        eval $damage
+        set result [support::run_post noise $folder {CODE 0} {-wells 1}]
+        lappend outcomes [list $name {*}[support::failure $result] [dict size [dict get $result figures]]]
+    }
+    set outcomes
+} -result {{word 1 1 0} {short 1 1 0} {cut 1 1 0} {late 1 1 0}}
+
+test noise-ladder-bench-span {the ladder's 1.8 to 3.2 GHz sweep fails against the bench's 2.35 to 2.55 GHz} -body {
+    set folder [run_ladder ladder_span 27]
+    set result [support::run_post noise $folder {CODE 1 TEMP 27}]
+    list {*}[support::failure $result] [regexp {starts at .*, expected 2350000000} [dict get $result stderr]]
+} -result {1 1 1}
+
+test noise-first-file-cut {a noise.dat that ends at 2.45 GHz fails, though the centre of code 1 lies inside} -body {
+    set folder [well_pair first_cut]
+    set path [file join $folder noise.dat]
+    file rename $path [file join $folder whole.dat]
+    support::cut_rows [file join $folder whole.dat] $path 1 2
+    support::failure [support::run_post noise $folder {CODE 1} {-wells 1}]
 } -result {1 1}
 
 if {![info exists ::support::driver]} {

@@ -87,6 +87,52 @@ test read-scale-order {a decreasing scale is an error} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Sweep ends
+# ------------------------------------------------------------------------------
+
+test span-exact {a sweep from its promised first to last value passes} -body {
+    list [rf::check_span {1.8e9 2.5e9 3.2e9} 1.8e9 3.2e9 sp.dat] \
+            [rf::check_span {0.0 6e-9 1.2e-8} 0 12e-9 func.dat]
+} -result {3 3}
+
+test span-rounding {ends as wrdata writes them, to nine or eleven digits, pass} -body {
+    list [rf::check_span {1.00000000e+08 5e9 1.00000000e+10} 0.1e9 10e9 stab.dat] \
+            [rf::check_span {1.0000000000e+08 5e9 9.9999999999e+09} 0.1e9 10e9 stab.dat] \
+            [rf::check_span {0.00000000e+00 1e-7 2.00000000e-07} 0 200e-9 power.dat]
+} -result {3 3 3}
+
+test span-one-step-off {one step short at either end of each kind of sweep fails} -body {
+    list [catch {rf::check_span {1.8e9 3.195e9} 1.8e9 3.2e9 sp.dat}] \
+            [catch {rf::check_span {1.805e9 3.2e9} 1.8e9 3.2e9 sp.dat}] \
+            [catch {rf::check_span {0.1e9 9.772e9} 0.1e9 10e9 stab.dat}] \
+            [catch {rf::check_span {0.1023e9 10e9} 0.1e9 10e9 stab.dat}] \
+            [catch {rf::check_span {0 11.998e-9} 0 12e-9 func.dat}] \
+            [catch {rf::check_span {2e-12 12e-9} 0 12e-9 func.dat}]
+} -result {1 1 1 1 1 1}
+
+test span-wider {a sweep that runs past either promised end fails} -body {
+    list [catch {rf::check_span {1.7e9 3.2e9} 1.8e9 3.2e9 sp.dat}] \
+            [catch {rf::check_span {1.8e9 3.3e9} 1.8e9 3.2e9 sp.dat}]
+} -result {1 1}
+
+test span-messages {the message names the file, the end and both values} -body {
+    list [catch {rf::check_span {2.35e9 2.45e9} 2.35e9 2.55e9 noise_quiet_wells.dat} message] $message \
+            [catch {rf::check_span {4e-9 12e-9} 0 12e-9 comp_hi.dat} message] $message
+} -result {1 {noise_quiet_wells.dat ends at 2450000000.0, expected 2550000000.0} 1 {comp_hi.dat starts at 4e-9, expected 0.0}}
+
+test span-errors {one point, no points, a falling promise or a non-number is an error} -body {
+    list [catch {rf::check_span {1e9} 1e9 2e9 one.dat}] [catch {rf::check_span {} 1e9 2e9 none.dat}] \
+            [catch {rf::check_span {1e9 2e9} 2e9 1e9 falling.dat}] \
+            [catch {rf::check_span {1e9 x} 1e9 2e9 word.dat}] [catch {rf::check_span {1e9 2e9} 1e9 "" empty.dat}]
+} -result {1 1 1 1 1}
+
+test span-tolerance {a stated tolerance replaces the default, which is 1e-6 of the larger end} -body {
+    list [catch {rf::check_span {0 12.0001e-9} 0 12e-9 func.dat}] \
+            [catch {rf::check_span {0 12.00001e-9} 0 12e-9 func.dat}] \
+            [catch {rf::check_span {0 12.0001e-9} 0 12e-9 func.dat 1e-4}]
+} -result {1 0 0}
+
+# ------------------------------------------------------------------------------
 # Arithmetic
 # ------------------------------------------------------------------------------
 
@@ -110,6 +156,10 @@ test interpolation {linear inside, exact at ends, error outside} -body {
     list [rf::interp $xs $ys 1.5] [rf::interp $xs $ys 3.0] [rf::interp $xs $ys 4.0] \
             [catch {rf::interp $xs $ys 4.5}] [catch {rf::interp $xs $ys 0.5}]
 } -result {15.0 10.0 0.0 1 1}
+
+test interpolation-complex {real and imaginary parts are interpolated apart} -body {
+    support::digits [rf::interp_complex {1e9 2e9} {{1.0 -2.0} {3.0 4.0}} 1.25e9]
+} -result {1.5 -0.5}
 
 test band-centres {one centre per code, written 1 or 1.0; other codes are errors} -body {
     list [lmap code {0 1 2 3} {rf::band_centre $code}] [lmap code {0.0 1.0 2.0 3.0} {rf::band_centre $code}] \
@@ -147,6 +197,50 @@ test mixed-mode-positions {S11 lands in m11, S13 in m12, S33 in m22} -body {
             [lindex [rf::mixed_mode [unit_four_port 3 3] dd] 1 1] \
             [lindex [rf::mixed_mode [unit_four_port 3 3] dd] 1 0]]
 } -result {{0.5 0} {0.5 0} {0.5 0} {0 0}}
+
+test mode-entry-conversion {Sdc21 takes S31 and S32 with +1/2 and S41 and S42 with -1/2} -body {
+    support::digits [lmap entry {{3 1} {3 2} {4 1} {4 2} {1 3} {2 3} {3 3}} {
+        lassign $entry i j
+        rf::mode_entry [unit_four_port $i $j] d c 2 1
+    }]
+} -result {{0.5 0} {0.5 0} {-0.5 0} {-0.5 0} {0 0} {0 0} {0 0}}
+
+test mode-entry-other-way {Scd21 takes S32 and S42 with -1/2, so it differs from Sdc21} -body {
+    support::digits [lmap entry {{3 1} {3 2} {4 1} {4 2}} {
+        lassign $entry i j
+        rf::mode_entry [unit_four_port $i $j] c d 2 1
+    }]
+} -result {{0.5 0} {-0.5 0} {0.5 0} {-0.5 0}}
+
+test mode-entry-agrees {dd and cc entries equal rf::mixed_mode on a full matrix} -body {
+    set matrix [dict create]
+    set value 0
+    foreach i {1 2 3 4} {
+        foreach j {1 2 3 4} {
+            incr value
+            dict set matrix "$i $j" [list [expr {0.1 * $value}] [expr {0.01 * $value * $value}]]
+        }
+    }
+    set messages {}
+    foreach mode {dd cc} {
+        set letter [string index $mode 0]
+        set two_port [rf::mixed_mode $matrix $mode]
+        foreach a {1 2} {
+            foreach b {1 2} {
+                set entry [rf::mode_entry $matrix $letter $letter $a $b]
+                set expected [lindex $two_port [expr {$a - 1}] [expr {$b - 1}]]
+                if {[support::digits $entry] ne [support::digits $expected]} {
+                    lappend messages "$mode $a$b: $entry against $expected"
+                }
+            }
+        }
+    }
+    join $messages "\n"
+} -result {}
+
+test mode-entry-errors {an unknown mode or port is an error} -body {
+    list [catch {rf::mode_entry [unit_four_port 3 1] x c 2 1}] [catch {rf::mode_entry [unit_four_port 3 1] d c 3 1}]
+} -result {1 1}
 
 test dd-db-rows {each row gives its frequency, |Sdd21| and |Sdd11| in dB} -body {
     set names frequency
@@ -232,6 +326,29 @@ test mu-undefined {mu of a two-port with S22 = Delta conj(S11) and S12 S21 = 0 i
     list [catch {rf::stability_mu {{{0 0} {0 0}} {{0 0} {0 0}}}}] \
             [catch {rf::stability_mu {{{0.5 0} {0 0}} {{0 0} {0 0}}}}]
 } -result {1 1}
+
+test mu-prime-series-resistor {a series 50 ohm between 50 ohm ports has mu' = 1} -body {
+    support::near "mu'" [rf::stability_mu_prime {{{0.3333333333 0} {0.6666666667 0}} {{0.6666666667 0} {0.3333333333 0}}}] 1.0 1e-8
+} -result {}
+
+# S11 = j0.6, S12 = 0.1, S21 = 2, S22 = -j0.3, Delta = -0.02:
+# mu' = 0.91 / (0.606 + 0.2) and mu = 0.64 / (0.312 + 0.2)
+test mu-prime-lopsided {S11 = j0.6, S22 = -j0.3, S12 = 0.1, S21 = 2 give mu' = 1.129032 and mu = 1.25} -body {
+    set two_port {{{0 0.6} {0.1 0}} {{2 0} {0 -0.3}}}
+    support::report \
+            [support::near "mu'" [rf::stability_mu_prime $two_port] [expr {0.91 / 0.806}] 1e-12] \
+            [support::near mu [rf::stability_mu $two_port] 1.25 1e-12]
+} -result {}
+
+test mu-prime-mirror {mu' of a two-port is mu of the same two-port with its ports swapped} -body {
+    set two_port {{{0.3 -0.4} {0.15 0.05}} {{1.8 0.9} {-0.2 0.5}}}
+    set swapped {{{-0.2 0.5} {1.8 0.9}} {{0.15 0.05} {0.3 -0.4}}}
+    support::near "mu'" [rf::stability_mu_prime $two_port] [rf::stability_mu $swapped] 1e-12
+} -result {}
+
+test mu-prime-undefined {mu' of a two-port with S11 = Delta conj(S22) and S12 S21 = 0 is an error} -body {
+    catch {rf::stability_mu_prime {{{0 0} {0 0}} {{0 0} {0.5 0}}}}
+} -result 1
 
 test mu-garbled {a missing or non-numeric entry is an error} -body {
     list [catch {rf::stability_mu {{{0.5 0} {0.1 0}} {{4 0}}}}] \

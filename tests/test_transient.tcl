@@ -40,7 +40,8 @@ test function-sine-rc {gain_db of a sine through a gain and an RC at two band ce
 } -result {}
 
 # Two tones 100 MHz apart with different gains. The 100 ns after the
-# settle time holds whole periods of both, so each code reads its own.
+# settle time holds whole periods of both, so each code reads its own. The
+# run is longer than the bench's 12 ns, so its end is given.
 test function-code-selects-tone {code 1 reads the 2.45 GHz gain and code 3 the 2.35 GHz gain} -body {
     set folder [support::new_folder function_tones]
     set times [support::time_grid 104e-9 2e-12]
@@ -48,9 +49,11 @@ test function-code-selects-tone {code 1 reads the 2.45 GHz gain and code 3 the 2
     set vout [support::tones $times {{0.5 2.45e9 0.4} {0.2 2.35e9 -1.0}}]
     support::write_data [file join $folder func.dat] {time vin vout} [support::zip $times $vin $vout]
     support::report \
-            [support::near "gain_db code 1" [support::figure [support::run_post function $folder {CODE 1}] gain_db] \
+            [support::near "gain_db code 1" [support::figure \
+                    [support::run_post function $folder {CODE 1} {-last 104e-9}] gain_db] \
                     [expr {20 * log10(10.0)}] 0.01] \
-            [support::near "gain_db code 3" [support::figure [support::run_post function $folder {CODE 3}] gain_db] \
+            [support::near "gain_db code 3" [support::figure \
+                    [support::run_post function $folder {CODE 3} {-last 104e-9}] gain_db] \
                     [expr {20 * log10(4.0)}] 0.01]
 } -result {}
 
@@ -265,15 +268,21 @@ test iip3-pin-refused {the input level comes from vin, so a -pin option is refus
     support::failure [support::run_post iip3 [two_tone_files iip3_pin -35 5 -40 -40] {} {-pin -30}]
 } -result {1 1}
 
-test iip3-short-window {less than 100 ns after the settle time in either run fails} -body {
+test iip3-short-window {a settle time that leaves less than 100 ns of the 110 ns run fails} -body {
+    set result [support::run_post iip3 [two_tone_files iip3_short -35 5 -40 -40] {} {-settle 15e-9}]
+    list {*}[support::failure $result] [regexp {no whole window} [dict get $result stderr]]
+} -result {1 1 1}
+
+test iip3-short-run {a 90 ns run in either file fails on its end} -body {
     lmap short {iip3_low.dat iip3_high.dat} {
-        set folder [two_tone_files iip3_short -35 5 -40 -40]
+        set folder [two_tone_files iip3_short_run -35 5 -40 -40]
         set times [support::time_grid 90e-9 2e-12]
         set values [support::tones $times {{0.1 2.43e9} {0.1 2.47e9}}]
         support::write_data [file join $folder $short] {time vin vout} [support::zip $times $values $values]
-        support::failure [support::run_post iip3 $folder]
+        set result [support::run_post iip3 $folder]
+        list {*}[support::failure $result] [regexp "$short ends at" [dict get $result stderr]]
     }
-} -result {{1 1} {1 1}}
+} -result {{1 1 1} {1 1 1}}
 
 # ------------------------------------------------------------------------------
 # power.tcl
@@ -281,6 +290,8 @@ test iip3-short-window {less than 100 ns after the settle time in either run fai
 
 # 20 mA for the first 15 ns, then 5 mA + 2e5 A/s (t - 40 ns) with a
 # 2.45 GHz ripple. The last 20 ns of 60 ns average 5 mA + 2e5 * 10 ns.
+# The run is shorter than the bench's 200 ns, so its end is given.
+set power_span {-last 60e-9}
 proc power_file {name sign} {
     set folder [support::new_folder $name]
     set times [support::time_grid 60e-9 5e-12]
@@ -301,7 +312,7 @@ test power-known-mean {power_mw and idd_ma of a known current at two supplies} -
     set folder [power_file power 1]
     set messages {}
     foreach vdd {1.8 1.62} {
-        set result [support::run_post power $folder [list VDD $vdd CORNER tt]]
+        set result [support::run_post power $folder [list VDD $vdd CORNER tt] $power_span]
         lappend messages \
                 [support::near "power_mw at $vdd V" [support::figure $result power_mw] [expr {7.0 * $vdd}] 0.005] \
                 [support::near "idd_ma at $vdd V" [support::figure $result idd_ma] 7.0 0.003]
@@ -310,11 +321,11 @@ test power-known-mean {power_mw and idd_ma of a known current at two supplies} -
 } -result {}
 
 test power-negative {a supply current of the wrong sign fails} -body {
-    support::failure [support::run_post power [power_file power_negative -1] {VDD 1.8}]
+    support::failure [support::run_post power [power_file power_negative -1] {VDD 1.8} $power_span]
 } -result {1 1}
 
 test power-vdd-missing {power.tcl fails without SIGNOFF_VDD} -body {
-    support::failure [support::run_post power [power_file power_novdd 1] {}]
+    support::failure [support::run_post power [power_file power_novdd 1] {} $power_span]
 } -result {1 1}
 
 test power-short-run {a run shorter than 20 ns fails} -body {
@@ -322,20 +333,22 @@ test power-short-run {a run shorter than 20 ns fails} -body {
     set times [support::time_grid 15e-9 5e-12]
     support::write_data [file join $folder power.dat] {time isupply} \
             [support::zip $times [lmap t $times {expr {5e-3}}]]
-    support::failure [support::run_post power $folder {VDD 1.8}]
-} -result {1 1}
+    set result [support::run_post power $folder {VDD 1.8} {-last 15e-9}]
+    list {*}[support::failure $result] [regexp {shorter than the averaging span} [dict get $result stderr]]
+} -result {1 1 1}
 
 # ------------------------------------------------------------------------------
 # startup.tcl
 # ------------------------------------------------------------------------------
 
 # Ramp ends at 1 us. i_bias rises as 1 mA (1 - exp(-x/tau_i)) and the
-# body offset decays as 0.3 V exp(-x/tau_b), x = t - 1 us, run to 5 us.
+# body offset decays as 0.3 V exp(-x/tau_b), x = t - 1 us, run from the
+# first uic step (10 ps) to 5 us as the bench writes it.
 # The current is within 1% after x = -tau_i ln(0.01 (1 - e) + e) with
 # e = exp(-4 us/tau_i), and the body is within 5 mV after tau_b ln(60).
 proc startup_file {name tau_current tau_body {columns {time i_bias vb_1 vs_1}}} {
     set folder [support::new_folder $name]
-    set times [support::time_grid 5e-6 1e-9]
+    set times [lreplace [support::time_grid 5e-6 1e-9] 0 0 1e-11]
     set rows {}
     foreach t $times {
         set x [expr {max(0.0, $t - 1e-6)}]
@@ -367,11 +380,20 @@ test startup-body-last {settle_us is the body's time when it settles last} -body
 
 test startup-inside {signals inside their tolerance after the ramp give 0} -body {
     set folder [support::new_folder startup_inside]
-    set times [support::time_grid 3e-6 1e-9]
+    set times [lreplace [support::time_grid 5e-6 1e-9] 0 0 1e-11]
     set rows [lmap t $times {list $t 1e-3 0.401 0.4}]
     support::write_data [file join $folder startup.dat] {time i_bias vb_1 vs_1} $rows
     support::figure [support::run_post startup $folder {} {-ramp 1e-6}] settle_us
 } -result 0
+
+test startup-from-zero {a run written from 0, as without uic, fails on its first point} -body {
+    set folder [support::new_folder startup_zero]
+    set times [support::time_grid 5e-6 1e-9]
+    support::write_data [file join $folder startup.dat] {time i_bias vb_1 vs_1} \
+            [lmap t $times {list $t 1e-3 0.401 0.4}]
+    set result [support::run_post startup $folder {} {-ramp 1e-6}]
+    list {*}[support::failure $result] [regexp {starts at 0.0, expected 1e-11} [dict get $result stderr]]
+} -result {1 1 1}
 
 test startup-never-settles {a body still off its source at the last sample fails} -body {
     set folder [startup_file startup_never 0.2e-6 10e-6]

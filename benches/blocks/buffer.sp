@@ -19,8 +19,8 @@ Vbuf vddb 0 {vdd}
 Vcode nc 0 {code}
 Rcode nc 0 1meg
 
-* sink bias reference
-Iref vdd vbf 50u
+* sink bias reference, one unit at the bias block's 43.75 uA a unit
+Iref vdd vbf 43.75u
 Rref vdd vbf 1meg
 XMB vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1
 + ad=0.6525 as=0.6525 pd=5.08 ps=5.08    $ one sink unit
