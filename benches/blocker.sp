@@ -25,7 +25,7 @@ Rpin    pin_dbm 0 1meg
 .control
 set num_threads=1
 set sep = "_"
-tran 2p 16n 0 2p
+tran 5p 16n 0 5p
 
 * top level and core ports
 let vin   = v(ep)-v(en)
