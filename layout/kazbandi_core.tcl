@@ -268,7 +268,10 @@ foreach y $row_y in_name {M1a M2a M2b M1b} cas_name {M3a M4a M4b M3b} side {p n 
     # input source bar up to its metal5 strap, gate straps onto metal4
     double [expr {$input_x - $bar}] [expr {$input_x + $bar}] [inner $lower lower]
     set pad [list [expr {$y - 1.45}] [expr {$y - 0.2}]]
-    lift {*}[strap $source_strap $input_x $side] [inner $lower lower] $pad
+    lassign [strap $source_strap $input_x $side] s0 s1
+    band metal3 $s0 $s1 [list [expr {$y - 1.45}] [expr {$y - 0.3}]]
+    band via2 [expr {$s0 + 0.1}] [expr {$s1 - 0.1}] [list [expr {$y - 1.45}] [expr {$y - 0.3}]] 0.1
+    lift $s0 $s1 [list [expr {$y - 1.45}] [expr {$y - 0.3}]] $pad
     gate_landing {*}[strap $gate_strap $input_x $side] $y $pair_w
 
     # drain of the input straight into the cascode source, doubled
