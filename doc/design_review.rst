@@ -7,13 +7,19 @@ Design review table
 
 The plan was reviewed twice before the first cut, by reading it against the
 specification (findings R1 to R8, C1 and C2). The first whole circuit was
-then reviewed by reading and measuring it (findings D1 to D13).
+then reviewed by reading and measuring it (findings D1 to D13). The
+signed-off design was reviewed by reading the drawn core, its extraction
+and its waveforms and by measuring outside the sign-off set (findings E1 to
+E10), and the plan of the sleep, wake-up and gain-step modes was reviewed
+once (findings F1 to F5).
 
 A run is ``signoff run`` of signoff/kazbandi.toml and
 signoff/kazbandi_core.toml at the five sign-off corners with the extracted
 core, as the Results section (Section 2) of the README names them, unless a
 row names a make target. Make targets ran on commit f171324 unless the row
-says otherwise.
+says otherwise. For E1 to E10 and F1 to F5 the run is that of the README's
+results table, with signoff/kazbandi_core.toml extracting the core with its
+wiring resistance.
 
 2. Findings
 ===========
@@ -145,3 +151,78 @@ design, and the test or run that covers it with what that run showed.
      - low
      - The drawn well estimate subtracts the extracted part (61, 43, 41 and 40 fF) from the junction behind its spreading resistance.
      - spice/well_estimate.spice states the drawn geometry and the subtracted values, read from the extracted core. The noise bench row well_noise_db reads 0.005 to 0.013 dB.
+   * - E1
+     - A capacitance-only extraction hides the drawn wiring: with resistance, \|S21\| fell from 15.02 to 12.33 dB at tt and NF rose from 2.80 to 3.59 dB (code 0), and ss_hot_rc_low failed at 9.51 dB.
+     - high
+     - RF paths redrawn: metal4 gate and metal5 source and drain straps over the devices, mirrored for p and n, doubled bars with via arrays, stripes contacted along their width, 3 µm tank buses of metal4 under metal5, the array beside the drain straps (failure notes 23 to 28). signoff/kazbandi_core.toml extracts with resistance and holds nf_db, s21_db, s21_below_peak_db and s11_db at the five corners.
+     - The core's sign-off run passes every row. At tt, ``signoff sim`` of the sp and noise benches with the core extracted both ways puts the resistance-extracted core 0.28 to 0.44 dB below the capacitance-only one in \|S21\| and 0.125 to 0.148 dB above it in NF (codes 0 to 3, datasheet Section 6).
+   * - E2
+     - The pair current follows iref: at 40 µA ss_hot_rc_low failed \|S21\|, at 60 µA tt failed power.
+     - medium
+     - The reference's range is stated, and every binding row is run at 45 and 55 µA.
+     - ``make reference`` runs every binding row at ss_hot_rc_low and tt with iref at 45 and 55 µA and meets them all (datasheet Section 5.6). The thresholds are 42.1 µA (\|S21\| at ss_hot_rc_low, code 0) and 56.4 µA (power at tt), on the signed-off core with the new bias.
+   * - E3
+     - Under mismatch the supply current spread with σ 3.8%, and power reached 14.08 mW; no row held it.
+     - medium
+     - The replica doubled to twelve fingers and the sink reference made six units, which measured the larger share; the sinks give up 12.5% of their current to pay for both.
+     - The project row power_mismatch_mw holds power over the ten fixed-seed samples at tt under 15 mW. On the signed-off core the σ of supply current is 2.48% with power at most 13.99 mW.
+   * - E4
+     - From about −10 dBm the off array switch's nodes clamp below ground and conduct; from −5 dBm devices pass 1.98 V.
+     - high
+     - Off switch nodes held at vg from an inverter powered from vg, on switch nodes at vss, gates behind 21 kΩ and switch wells tied to vss through 21 kΩ (failure note 29). The blocker bench and the project row blocker_margin_v, with the fault off_nodes_at_vss.
+     - blocker_margin_v (code 0, every switch open) is at least 0.32 V at the five corners, and the fault takes it to −0.12 V at tt. blocker_margin_closed_v (codes 1 to 3) is at least 0.13 V but at ff_cold (−0.048 V), where the code pin's VDD stands across an on device; that row is in signoff/pending. ``make blocker-sweep`` gives the absolute maximum input (datasheet Section 5.3).
+   * - E5
+     - The gain-only compression row hides the buffer's distortion.
+     - medium
+     - IIP3 and input P1dB at five corners and the supply current against input level, as records.
+     - Not built yet. The sink current change of E3 was not characterised for IIP3 beyond the stretch row at tt.
+   * - E6
+     - The model ships no per-corner parameters, its defaults are not the tt fit and its testbench does not compile alone.
+     - medium
+     - Per-corner parameter files and a standalone testbench.
+     - Not built yet. model_error_db still holds the model against the transistors at the five corners.
+   * - E7
+     - The scripts judged a cut sweep and printed figures before every file was read.
+     - medium
+     - Every script checks its bench's first and last scale values (rf::check_span) and prints only after the whole body succeeds.
+     - Self-tests cut every script's files at both ends, give noise a garbled second file and require empty output on failure; a stability sweep cut at 1.55 GHz fails.
+   * - E8
+     - The p and n halves were not drawn alike (pw1 99.9 against pw2 78.1 fF, sn stub 9.9 against 2.9 µm, dp column 40 against 20 µm).
+     - medium
+     - Row-end dummies in islands of their own at vss, and every p strap the mirror image of its n twin over all four rows.
+     - The extraction gives pw1 to pw4 39.6 to 40.8 fF to vdd, gp and gn 262.8 and 260.1 fF, dp and dn 161.5 and 160.4 fF. The stability bench prints cm_to_dm_db.
+   * - E9
+     - Magic counts the metal4–metal3 overlap inside each MIM as well as the MIM.
+     - low
+     - None in the design; the tank is tuned on the extracted core, which carries it.
+     - The tool notes, Section 7, state the figure.
+   * - E10
+     - μ′ is 1.003 at 10 MHz and was not printed.
+     - low
+     - stability.tcl prints μ′ of both modes beside μ.
+     - A known-answer self-test gives μ′ = 1.129 and catches a dropped conjugate. The stability bench prints mu_prime_min of about 1.004 at tt.
+   * - F1
+     - Off switch nodes at vdd would put VDD across the off gate.
+     - high
+     - Off nodes at vg (0.71 to 0.79 V under the tone), on nodes at vss.
+     - The blocker row at code 0 keeps at least 0.32 V at the five corners; the off nodes stay between −0.05 and 1.52 V.
+   * - F2
+     - Current steering in the cascode misses the low-gain NF.
+     - medium
+     - A switched tank shunt for the gain step.
+     - Not built yet: the gain step is later work.
+   * - F3
+     - E3's replica breaks E2's power case.
+     - medium
+     - The replica, the sink reference and the 55 µA case budgeted together, paid for by the sinks.
+     - ``make reference`` gives 14.66 mW at tt with 55 µA, and power_mismatch_mw holds the samples at 50 µA.
+   * - F4
+     - A 1 dB wake-up window passes a half-woken LNA.
+     - medium
+     - wake_us with 0.2 dB and 1% windows.
+     - Not built yet: sleep and wake-up are later work.
+   * - F5
+     - The planted sleep fault could not fail its row.
+     - medium
+     - The mirror's pull-down left out as the sleep fault.
+     - Not built yet: sleep is later work.

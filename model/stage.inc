@@ -14,8 +14,8 @@ Rref    vdd  iref 1meg
 Xbias   iref vg   vcas vbf vdd 0 kazbandi_bias
 
 * input network
-XLgp    inp  lgp  lumped_inductor l=6.6n
-XLgn    inn  lgn  lumped_inductor l=6.6n
+XLgp    inp  lgp  lumped_inductor l=6.0n
+XLgn    inn  lgn  lumped_inductor l=6.0n
 XRTgp   lgp  rgp  0 route_estimate length=200
 XRTgn   lgn  rgn  0 route_estimate length=200
 XRGp    rgp  gip  gate_estimate
@@ -27,7 +27,7 @@ XRTsn   lsn  sn   0 route_estimate length=100
 
 * core and wells
 Xcore   gip gin sp sn dp dn vg vcas code0 code1 pw1 pw2 pw3 pw4 vdd 0 kazbandi_core
-Xw1     pw1  vdd  0 well_estimate vr={vdd} vdnw={vdd} area=452.68 perim=148.72 c_extracted=61f
-Xw2     pw2  vdd  0 well_estimate vr={vdd} vdnw={vdd} c_extracted=43f
+Xw1     pw1  vdd  0 well_estimate vr={vdd} vdnw={vdd}
+Xw2     pw2  vdd  0 well_estimate vr={vdd} vdnw={vdd}
 Xw3     pw3  vdd  0 well_estimate vr=0.75  vdnw={vdd}
-Xw4     pw4  vdd  0 well_estimate vr=0.75  vdnw={vdd} c_extracted=40f
+Xw4     pw4  vdd  0 well_estimate vr=0.75  vdnw={vdd}

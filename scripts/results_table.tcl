@@ -61,9 +61,9 @@ proc source_words {config} {
         }
     }
     if {$drawn} {
-        return {schematic "extracted core, schematic buffer and bias" layout "extracted core"}
+        return {schematic "C-extracted core, schematic buffer and bias" layout "C-extracted core"}
     }
-    return {schematic "schematic" layout "extracted core"}
+    return {schematic "schematic" layout "C-extracted core"}
 }
 
 proc worst {row entries corner} {
@@ -92,16 +92,19 @@ rf::main results_table.tcl {
     }
     set values [values_by_row $values_path]
     set core [values_by_row $core_path]
-    if {[dict exists $core nf_db]} {
-        dict set values core_nf_db [dict get $core nf_db]
-    }
+
+    # The core's rows carry its own extraction's word
     set core_rows {}
-    foreach row [spec_rows signoff/kazbandi_core.limits.toml] {
-        dict set row name core_[dict get $row name]
+    foreach row [concat [spec_rows signoff/kazbandi_core.limits.toml] [spec_rows signoff/kazbandi_core.toml]] {
+        set name [dict get $row name]
+        if {[dict exists $core $name]} {
+            dict set values core_$name [lmap entry [dict get $core $name] {lreplace $entry 2 2 core}]
+        }
+        dict set row name core_$name
         lappend core_rows $row
     }
     set rows [concat [spec_rows signoff/kazbandi.limits.toml] [spec_rows signoff/kazbandi.toml] $core_rows]
-    set words [source_words signoff/kazbandi.toml]
+    set words [dict merge [source_words signoff/kazbandi.toml] {core "RC-extracted core"}]
 
     set table [list "$run" "" \
         "| Row | Limit | [join $::corners { | }] | Source |" \
