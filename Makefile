@@ -120,11 +120,12 @@ gate-split: | build
 # Absolute maximum input
 # ------------------------------------------------------------------------------
 
-# The blocker bench at code 0 over rising input levels, on the core drawn in
+# The blocker bench at code 0 over rising input levels at tt and at ff_cold,
+# the corner of least margin at -10 dBm, on the core drawn in
 # build/layout (BLOCKER_FLAGS=--schematic runs the schematic). The absolute
 # maximum input is the highest level up to which every margin is at least 0 V.
 BLOCKER_LEVELS  := -10,-9.5,-9,-8.5,-8,-7,-6,-4,-2
-BLOCKER_CORNERS := tt ss_cold
+BLOCKER_CORNERS := tt ff_cold
 BLOCKER_FLAGS   ?=
 
 .PHONY: blocker-sweep

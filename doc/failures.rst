@@ -357,3 +357,36 @@ at vss, so the margin is zero before any signal and the least ripple makes
 it negative. With the on switch's nodes at vss and its gate at the code
 pin, the row cannot be met at ff_cold for the codes that close a switch;
 it stays in signoff/pending with this figure.
+
+30. Supply current spread under mismatch
+========================================
+
+Power over the ten fixed-seed mismatch samples at tt reached 14.08 mW,
+with a σ of supply current of 3.8%, which was put down to the replica's
+threshold against the pair's. A small gate offset applied to each bias and
+buffer device in turn (power bench, tt, signed-off core), weighted by each
+device's threshold σ from the kit's model, showed the single sink reference
+unit (2.25/0.15 µm, 10.3 mV) as the larger share, 241 µA of 312 µA, with
+the six-finger replica at 187 µA. The replica was doubled to twelve
+fingers and the reference made six separate units, paid for by 12.5% of
+the sink current. σ fell to 2.48% and power to at most 13.99 mW, for
+0.36 dB of \|S21\| at every corner.
+
+31. Replica loop and start-up after the larger replica
+======================================================
+
+The twelve-finger replica doubles the loop gain while the pole at its
+drain moves down, and a kick into vg overshot by 28.7% at tt and 31.4% at
+ss_hot_rc_low (bias block bench) against 1.7% and 2.9% before. A second
+4 pF vg decoupling MIM brought it to 9.5% at tt and 14.2% at ff_cold. MPR's
+doubled gate, still slewed from one 12.5 µA unit, took the start-up time at
+tt from 0.45 to 0.80 µs; MP0 at ten fingers with two reference units
+restored 0.35 µs.
+
+32. Start-up script against a uic transient
+===========================================
+
+Once the scripts checked their bench's time span, the start-up script
+refused every real run with "startup.dat starts at 1e-11, expected 0",
+because ngspice writes no point at t = 0 for a transient with uic. The
+script's first time is 1e-11 s by default, with a self-test of it.

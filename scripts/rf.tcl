@@ -460,17 +460,11 @@ proc rf::stability_mu {two_port} {
     return [expr {(1.0 - $a11 * $a11) / $denominator}]
 }
 
-# Edwards-Sinsky mu', source side
+# Edwards-Sinsky mu', source side: mu of the two-port seen from port 2
 proc rf::stability_mu_prime {two_port} {
     lassign [lindex $two_port 0] s11 s12
     lassign [lindex $two_port 1] s21 s22
-    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
-    set denominator [expr {[cabs [csub $s11 [cmul $delta [conj $s22]]]] + [cabs [cmul $s21 $s12]]}]
-    if {$denominator == 0.0} {
-        error "mu' is undefined for a two-port with S11 = Delta*conj(S22) and S12*S21 = 0"
-    }
-    set a22 [cabs $s22]
-    return [expr {(1.0 - $a22 * $a22) / $denominator}]
+    return [stability_mu [list [list $s22 $s21] [list $s12 $s11]]]
 }
 
 # ------------------------------------------------------------------------------
