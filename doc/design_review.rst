@@ -190,7 +190,7 @@ design, and the test or run that covers it with what that run showed.
      - The p and n halves were not drawn alike (pw1 99.9 against pw2 78.1 fF, sn stub 9.9 against 2.9 µm, dp column 40 against 20 µm).
      - medium
      - Row-end dummies in islands of their own at vss, and every p strap the mirror image of its n twin over all four rows.
-     - The extraction gives pw1 to pw4 39.6 to 40.8 fF to vdd, gp and gn 262.8 and 260.1 fF, dp and dn 161.5 and 160.4 fF. The stability bench prints cm_to_dm_db.
+     - The extraction gives pw1 to pw4 39.6 to 40.8 fF to vdd, gp and gn 262.8 and 260.1 fF, dp and dn 161.5 and 160.4 fF. The stability bench prints cm_to_dm_db: −34.0 dB at tt, code 0 (−48.5 dB against Sdd21), about as before, so the conversion is set elsewhere than by the core's drawn asymmetry.
    * - E9
      - Magic counts the metal4–metal3 overlap inside each MIM as well as the MIM.
      - low
