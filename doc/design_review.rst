@@ -204,7 +204,7 @@ design, and the test or run that covers it with what that run showed.
    * - F1
      - Off switch nodes at vdd would put VDD across the off gate.
      - high
-     - Off nodes at vg (0.71 to 0.79 V under the tone), on nodes at vss.
+     - Off nodes at vg (0.71 to 0.79 V over the five corners in the bias block bench), on nodes at vss.
      - The blocker row at code 0 keeps at least 0.32 V at the five corners; the off nodes stay between −0.05 and 1.52 V.
    * - F2
      - Current steering in the cascode misses the low-gain NF.

@@ -309,7 +309,7 @@ difference at code 3 to 0.45 dB.
 With the straps and landings redrawn, the gate net still read 7.2 Ω from
 Cc to the fingers. Magic's resistance extraction gives each finger a
 lumped 702.75 Ω from its poly contact to the finger's centre: the contact
-(152 Ω), the lead and half the finger's poly. That is more than the
+(152 Ω), the poly out to the finger and half the finger's poly. That is more than the
 distributed R_sq·W_f/(3·L) of 321 Ω that the gate estimate holds, so where
 the resistance-extracted core is simulated the estimate keeps nothing
 (spice/parasitics_rc.spice) and the extraction's figure stands. It
