@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-tran 2p 12n 0 2p
+tran 5p 12n 0 5p
 let vin  = v(ep)-v(en)
 let vout = v(outp)-v(outn)
 linearize vin vout

@@ -18,10 +18,13 @@ Vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
+save all @m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 200n
 let isupply = -i(Vdd)
+let ipair   = l.xdut.xldp.ll#branch + l.xdut.xldn.ll#branch
+let ibuffer = @m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat isupply
+wrdata power.dat isupply ipair ibuffer
 .endc
 .end

@@ -6,8 +6,7 @@
 
 Vdd     vdd  0    {vdd}
 Iref    vdd  iref {iref_a}
-Rref    vdd  iref 1meg
-Xbias   iref vg   vcas vbf vdd 0 kazbandi_bias
+Xbias   iref vdd  vg   vcas vbf vdd 0 kazbandi_bias
 
 * differential drive at the supply level
 * The controlled sources are an ideal balun, a measurement fixture, so the

@@ -10,8 +10,7 @@
 * supply and bias
 Vdd     vdd  0    {vdd}
 Iref    vdd  iref {iref_a}
-Rref    vdd  iref 1meg
-Xbias   iref vg   vcas vbf vdd 0 kazbandi_bias
+Xbias   iref vdd  vg   vcas vbf vdd 0 kazbandi_bias
 
 * input network
 XLgp    inp  lgp  lumped_inductor l=6.0n

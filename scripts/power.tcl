@@ -11,11 +11,20 @@ rf::main power.tcl {
     set times [rf::scale $table time]
     rf::check_span $times [dict get $options first] [dict get $options last] power.dat
 
-    set current [rf::tail_mean $times [rf::column $table isupply] [dict get $options span]]
+    set span [dict get $options span]
+    set current [rf::tail_mean $times [rf::column $table isupply] $span]
     if {$current <= 0.0} {
         error "mean isupply is [format %.4g $current] A; the supply must deliver a positive current"
     }
 
-    rf::figure power_mw [expr {1e3 * $current * $vdd}]
-    rf::figure idd_ma   [expr {1e3 * $current}]
+    # The pair draws through the load inductors and the buffer through its
+    # followers' drains, and the bias takes the rest.
+    set pair [rf::tail_mean $times [rf::column $table ipair] $span]
+    set buffer [rf::tail_mean $times [rf::column $table ibuffer] $span]
+
+    rf::figure power_mw  [expr {1e3 * $current * $vdd}]
+    rf::figure idd_ma    [expr {1e3 * $current}]
+    rf::figure pair_ma   [expr {1e3 * $pair}]
+    rf::figure buffer_ma [expr {1e3 * $buffer}]
+    rf::figure bias_ma   [expr {1e3 * ($current - $pair - $buffer)}]
 }

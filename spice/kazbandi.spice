@@ -9,7 +9,7 @@
 .include kazbandi_buffer.spice
 .include kazbandi_bias.spice
 
-.subckt kazbandi inp inn outp outn code0 code1 iref vdd vss
+.subckt kazbandi inp inn outp outn code0 code1 en iref vdd vss
 
 * gate inductors, Lg + Ls resonate the gate loop at 2.45 GHz
 XLgp  inp  lgp  lumped_inductor l=6.0n
@@ -47,5 +47,5 @@ Xw4   pw4  vdd  vss  well_estimate vr=0.75   vdnw={vdd}
 
 * output buffer and bias
 Xbuf  dp dn outp outn vbf vdd vss kazbandi_buffer
-Xbias iref vg vcas vbf vdd vss kazbandi_bias
+Xbias iref en vg vcas vbf vdd vss kazbandi_bias
 .ends kazbandi

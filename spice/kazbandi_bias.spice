@@ -19,7 +19,7 @@
 * Standard pfet_01v8 needs about 1.2 V of Vsg here, so every pmos is
 * pfet_01v8_lvt.
 
-.subckt kazbandi_bias iref vg vcas vbf vdd vss
+.subckt kazbandi_bias iref en vg vcas vbf vdd vss
 
 * reference nfet mirror
 XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74    $ four 5 um units at 12.5 uA, long L for output resistance
@@ -29,8 +29,8 @@ XMN2 pb iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.
 XMNE vg iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16      $ two units out of vg, so MPC stays on through a 10 uA upset
 
 * replica supply
-XMP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48   $ ten 8 um fingers, L = 4 um so MPR keeps the ratio with 0.4 V across it
-XMPR y pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=816 l=4 nf=102 ad=118.32 as=120.64 pd=845.58 ps=862.16  $ 102:10 against MP0, 255 uA into y, 2.3 mA in the pair
+XMP0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48   $ ten 4 um fingers; L = 2 um keeps the ratio with 0.4 V across MPR and pg's slew short
+XMPR y pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=2 nf=104 ad=60.32 as=61.48 pd=446.16 ps=454.74  $ 104:10 against MP0, 260 uA into y, 2.35 mA in the pair
 
 * replica drain level
 XMPK pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ same density as MPC, so its Vsg cancels MPC's
@@ -56,6 +56,17 @@ XMNB4 vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65
 XMNB5 vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 XMNB6 vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08
 
+* enable inverter
+XIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* sleep switches
+XSR iref enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ mirror gates to vss, sinks a driven reference
+XSG vg   enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ pair and replica off
+XSB vbf  enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ follower sinks off
+XSP pg   en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ MPR off, replica loop open
+XSQ pb   en  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ MP1 off
+
 * decoupling and cascode filter
 * Two units, because the twelve-finger replica doubles the loop gain and
 * one unit left a vg kick overshooting by 29%.
@@ -75,5 +86,6 @@ Cw_pc pc vss 10f
 Cw_pb pb vss 10f
 Cw_x x vss 10f
 Cw_y y vss 20f
+Cw_enb enb vss 5f
 
 .ends kazbandi_bias

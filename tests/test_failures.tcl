@@ -79,8 +79,9 @@ proc valid_inputs {script folder} {
         }
         power {
             set times [support::time_grid 200e-9 50e-12]
-            support::write_data [file join $folder power.dat] {time isupply} \
-                    [support::zip $times [lmap t $times {expr {6e-3}}]]
+            support::write_data [file join $folder power.dat] {time isupply ipair ibuffer} \
+                    [support::zip $times [lmap t $times {expr {6e-3}}] [lmap t $times {expr {4e-3}}] \
+                    [lmap t $times {expr {1.5e-3}}]]
             return power.dat
         }
         startup {

@@ -290,6 +290,7 @@ test iip3-short-run {a 90 ns run in either file fails on its end} -body {
 
 # 20 mA for the first 15 ns, then 5 mA + 2e5 A/s (t - 40 ns) with a
 # 2.45 GHz ripple. The last 20 ns of 60 ns average 5 mA + 2e5 * 10 ns.
+# The pair takes 0.6 of it and the buffer 0.3, so the bias keeps 0.7 mA.
 # The run is shorter than the bench's 200 ns, so its end is given.
 set power_span {-last 60e-9}
 proc power_file {name sign} {
@@ -303,8 +304,11 @@ proc power_file {name sign} {
             set current [expr {5e-3 + 2e5 * ($t - 40e-9) + 1e-3 * sin(2 * acos(-1) * 2.45e9 * $t)}]
         }
         lappend values [expr {$sign * $current}]
+        lappend pair [expr {0.6 * $sign * $current}]
+        lappend buffer [expr {0.3 * $sign * $current}]
     }
-    support::write_data [file join $folder power.dat] {time isupply} [support::zip $times $values]
+    support::write_data [file join $folder power.dat] {time isupply ipair ibuffer} \
+            [support::zip $times $values $pair $buffer]
     return $folder
 }
 
@@ -315,10 +319,21 @@ test power-known-mean {power_mw and idd_ma of a known current at two supplies} -
         set result [support::run_post power $folder [list VDD $vdd CORNER tt] $power_span]
         lappend messages \
                 [support::near "power_mw at $vdd V" [support::figure $result power_mw] [expr {7.0 * $vdd}] 0.005] \
-                [support::near "idd_ma at $vdd V" [support::figure $result idd_ma] 7.0 0.003]
+                [support::near "idd_ma at $vdd V" [support::figure $result idd_ma] 7.0 0.003] \
+                [support::near "pair_ma at $vdd V" [support::figure $result pair_ma] 4.2 0.003] \
+                [support::near "buffer_ma at $vdd V" [support::figure $result buffer_ma] 2.1 0.003] \
+                [support::near "bias_ma at $vdd V" [support::figure $result bias_ma] 0.7 0.003]
     }
     support::report {*}$messages
 } -result {}
+
+test power-block-column-missing {a power.dat without the buffer's current fails} -body {
+    set folder [support::new_folder power_nobuffer]
+    set times [support::time_grid 60e-9 5e-12]
+    support::write_data [file join $folder power.dat] {time isupply ipair} \
+            [support::zip $times [lmap t $times {expr {5e-3}}] [lmap t $times {expr {3e-3}}]]
+    support::failure [support::run_post power $folder {VDD 1.8} $power_span]
+} -result {1 1}
 
 test power-negative {a supply current of the wrong sign fails} -body {
     support::failure [support::run_post power [power_file power_negative -1] {VDD 1.8} $power_span]
@@ -331,8 +346,9 @@ test power-vdd-missing {power.tcl fails without SIGNOFF_VDD} -body {
 test power-short-run {a run shorter than 20 ns fails} -body {
     set folder [support::new_folder power_short]
     set times [support::time_grid 15e-9 5e-12]
-    support::write_data [file join $folder power.dat] {time isupply} \
-            [support::zip $times [lmap t $times {expr {5e-3}}]]
+    set currents [lmap t $times {expr {5e-3}}]
+    support::write_data [file join $folder power.dat] {time isupply ipair ibuffer} \
+            [support::zip $times $currents $currents $currents]
     set result [support::run_post power $folder {VDD 1.8} {-last 15e-9}]
     list {*}[support::failure $result] [regexp {shorter than the averaging span} [dict get $result stderr]]
 } -result {1 1 1}

@@ -14,10 +14,9 @@ Rcode nc 0 1meg
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vib vdd vddb 0
 Iref vdd iref 50u
-Rref vdd iref 1meg
 
 * device under test
-Xbias iref vg vcas vbf vddb 0 kazbandi_bias
+Xbias iref vdd vg vcas vbf vddb 0 kazbandi_bias
 
 * pair half copy, two halves of 58 fingers each
 XRG  vg g1 vdd sky130_fd_pr__res_high_po_0p35 l=20

@@ -9,8 +9,7 @@ Rcode nc 0 1meg
 * supply, reference and bias
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 50u
-Rref  vdd iref 1meg
-Xbias iref vg vcas vbf vdd 0 kazbandi_bias
+Xbias iref vdd vg vcas vbf vdd 0 kazbandi_bias
 
 * gate node, driven through a DC block
 * Cex and the wire estimate as in the core, bias through the 21 kohm resistor

@@ -1,19 +1,16 @@
 * ------------------------------------------------------------------------------
-* dut.inc    Reference, band code pins and the amplifier
+* dut.inc    Reference, code and enable pins and the amplifier
 * ------------------------------------------------------------------------------
 * The including bench supplies node vdd, the input ports and the output load.
 
-* band code, static pins through 1 kohm
-.param code_b0 = {code-2*floor(code/2)}
-.param code_b1 = {floor(code/2)}
-.param fc      = {code == 0 ? 2.55e9 : code == 1 ? 2.45e9 : code == 2 ? 2.40e9 : 2.35e9}
-Vcode0  c0  0      {vdd*code_b0}
-Vcode1  c1  0      {vdd*code_b1}
-Rcode0  c0  code0  1k
-Rcode1  c1  code1  1k
+.include code.inc
 
-* bias reference, 50 uA with 1 Mohm in parallel
+* enable, tied high through 1 kohm
+Ren     vdd enable 1k
+
+* bias reference
+* The reference is an ideal 50 uA with no shunt resistance, because the
+* system switches it off with en and a shunt would draw current in sleep.
 Iref    vdd iref   {iref_a}
-Rref    vdd iref   1meg
 
-Xdut    inp inn outp outn code0 code1 iref vdd 0 kazbandi
+Xdut    inp inn outp outn code0 code1 enable iref vdd 0 kazbandi
