@@ -1,6 +1,6 @@
 # Kazbandi
 
-Kazbandi is a four-band differential low-noise amplifier for the 2.4 GHz receiver of a wearable health patch, hard IP in SKY130 at 1.8 V. It covers the 2.35 and 2.55 GHz TDD-LTE bands and the 2.40 and 2.45 GHz ISM channels, selected by two static band-code pins. The amplifier is an nfet_01v8 cascode pair with inductive source degeneration and body self-biased devices. Each input and cascode device sits in its own p-well island inside deep n-well, and each island is tied to its device's source through a high-value res_high_po resistor. A 2-bit switched MIM array in the load tank sets the band, a cross-driven source-follower buffer drives the mixer input, and a replica mirror sets every current from a 50 µA reference. The array holds an off switch's nodes at vg, so that a strong blocker leaves every device inside its rating.
+Kazbandi is a four-band differential low-noise amplifier for the 2.4 GHz receiver of a wearable health patch, hard IP in SKY130 at 1.8 V. It covers the 2.35 and 2.55 GHz TDD-LTE bands and the 2.40 and 2.45 GHz ISM channels, selected by two static band-code pins. The amplifier is an nfet_01v8 cascode pair with inductive source degeneration and body self-biased devices. Each input and cascode device sits in its own p-well island inside deep n-well, and each island is tied to its device's source through a high-value res_high_po resistor. A 2-bit switched MIM array in the load tank sets the band, a cross-driven source-follower buffer drives the mixer input, and a replica mirror sets every current from a 50 µA reference. The array holds an off switch's nodes at vg, so that a strong blocker leaves every device inside its rating. A low enable pin en puts Kazbandi to sleep, where it draws under 0.3 µA at every corner that was run, and it wakes within 0.9 µs of en rising, for duty-cycled use.
 
 ## 1. Block diagram
 
@@ -11,12 +11,12 @@ inp/inn ── Lg ── Cc ──┬── M1/M2 ── M3/M4 ───┘     
                       │ Cex  │ R_SB    │ R_SB
             vg ── Rg ─┘      sp/sn ── Ls ── vss          dp/dn ──► buffer ──► outp/outn
                                                                   (250 fF a side, 100 Ω)
-iref ──► replica bias ──► vg, vcas, vbf          well estimate network on each p-well body
+iref, en ──► replica bias ──► vg, vcas, vbf      well estimate network on each p-well body
 ```
 
 The core (M1 to M4, R_SB, gate bias resistors, Cc, Cex, de-Q resistor, fixed MIM and the capacitor array) is drawn in Magic by layout/kazbandi_core.tcl, inside one deep n-well with a p-well island for each device. Lg, Ls and Lload are lumped models with a Q of 15 at 2.4 GHz outside the core, behind estimated routes, and the poly gate resistance of M1 and M2 is a stated estimate at the core's input ports. A real-number SystemVerilog model, model/kazbandi_model.sv, gives gain and noise figure against band code and frequency, with its parameters fitted at each corner from block runs. The datasheet, doc/datasheet.rst, gives the ports, sizes, the reasons for them and the model's equations.
 
-Kazbandi has no synthesised logic. The band code is two static pins. They drive the array switches through resistors and two static inverters drawn at transistor level in the array, which give each bit's bias level, so no logic bench, reset test, flow run or logic fault applies.
+Kazbandi has no synthesised logic. The band code is two static pins. They drive the array switches through resistors and two static inverters drawn at transistor level in the array, which give each bit's bias level. The enable pin en is a static pin too, and its complement comes from one static inverter at transistor level in the bias block, which drives the sleep switches. There is no clock, state or sequence to synthesise, so no logic bench, reset test, flow run or logic fault applies.
 
 ## 2. Results
 
@@ -68,7 +68,7 @@ The project needs these tools on the machine:
 | tclsh 8.6 with tcllib | measurement scripts, the model's fit and their self-tests |
 | Icarus Verilog (iverilog, vvp) | the real-number model, in its command bench and self-tests |
 | GNU make, patch | the targets below, the planted faults |
-| gnuplot | `make plots` only |
+| gnuplot | `make plots`, `make model-plot` and `make wake-plot` only |
 
 .ci/run installs the Debian packages (tcl, tcllib, make, patch, iverilog), checks that ngspice, Magic, signoff, Icarus and the kit are present, runs `make test`, draws the core with `make layout`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The machine's Icarus 13 comes ahead of Debian's 12 on the path, and the model and its tests run under both.
 
@@ -98,6 +98,7 @@ Further targets run outside CI:
 | `make model-sweep` | the model fitted at every corner, with gain and NF from 2.2 to 2.7 GHz for every code in build/model/records.csv |
 | `make plots` | the datasheet curves in doc/ |
 | `make model-plot` | the model against the transistors at tt, from `make model-sweep` |
+| `make wake-plot` | the wake bench at tt, code 0, and its curve in doc/ |
 
 ## 5. Layout of the repository
 
