@@ -11,7 +11,10 @@ then reviewed by reading and measuring it (findings D1 to D13). The
 signed-off design was reviewed by reading the drawn core, its extraction
 and its waveforms and by measuring outside the sign-off set (findings E1 to
 E10), and the plan of the sleep, wake-up and gain-step modes was reviewed
-once (findings F1 to F5).
+once (findings F1 to F5). The core redrawn with its wiring resistance was
+reviewed by measuring beyond the sign-off set (findings G1 to G5), and the
+plan of its repairs once more (findings H1 to H4). G1 to G5 and H1 to H4
+are not repaired in this revision, and the table says so for each.
 
 A run is ``signoff run`` of signoff/kazbandi.toml and
 signoff/kazbandi_core.toml at the five sign-off corners with the extracted
@@ -219,10 +222,55 @@ design, and the test or run that covers it with what that run showed.
    * - F4
      - A 1 dB wake-up window passes a half-woken LNA.
      - medium
-     - wake_us with 0.2 dB and 1% windows.
-     - Not built yet: sleep and wake-up are later work.
+     - wake_us with 0.2 dB and 1% windows, from a sleep reached by transient; MP0 and MPR shortened to 2 µm for pg's slew.
+     - The wake bench at the five corners, codes 0 and 3, gives wake_us of 0.58 to 0.87 µs (ss_hot), with the tone inside 0.2 dB 0.02 to 0.1 µs before the current is inside 1%. The bias block alone wakes 5.7 to 6.8% sooner (model_wake_error_pct). Run: signoff run on commit b314ce6.
    * - F5
      - The planted sleep fault could not fail its row.
      - medium
      - The mirror's pull-down left out as the sleep fault.
-     - Not built yet: sleep is later work.
+     - sleep_reference_pulldown takes sleep_iref_ua to 63 µA at ss_cold (signoff sim of a patched copy), against 0.04 to 0.07 µA without it at the five corners; the faults check of the CI run names its result.
+   * - G1
+     - The reference range was measured on the C core; the RC core reaches 10 dB of \|S21\| at about 44.5 µA at ss_hot_rc_low, and the worst corner keeps 0.92 dB at 50 µA.
+     - high
+     - Not repaired yet. Margin goals of 11.5 dB and 4.0 dB at 50 µA, 10.5 dB and 4.3 dB at 45 µA on the RC core.
+     - The review's runs (RC core, ss_hot_rc_low, 45 and 50 µA). No run of this revision covers it; the datasheet states that the reference range predates the sleep switches.
+   * - G2
+     - blocker_margin_closed_v is −0.047 V at ff_cold, codes 1 to 3.
+     - medium
+     - Not repaired yet. An on level near 0.15 V, driven from the bias block.
+     - The blocker row at codes 1 to 3 in the CI run, on the pending list.
+   * - G3
+     - Docs drifted from their runs (model tables, mismatch spread, C1).
+     - low
+     - In part: the bias block figures, the reference range's caveat and the sleep and wake-up figures name their runs on this revision. The model tables and C1 are not yet regenerated.
+     - The runs named beside each figure.
+   * - G4
+     - The tank row and the body and drain columns are not mirrored for p and n.
+     - low
+     - Not repaired yet; the core is unchanged in this revision.
+     - The review's extraction of the core.
+   * - G5
+     - fs, 1.62 V, 85 °C, low gives NF 4.141 dB against 4.138 dB at ss_hot_rc_low.
+     - low
+     - None needed (0.003 dB).
+     - The review's run at fs; crossings keep running fs.
+   * - H1
+     - A DC-blocked gain-step shunt cannot be switched from lo.
+     - medium
+     - Not built yet: the gain step is later work.
+     - None yet.
+   * - H2
+     - Level holders drawn like the array's are too weak, and a strong one loads vg.
+     - medium
+     - Not built yet: lo and the shunt's levels come with the gain step.
+     - None yet.
+   * - H3
+     - A short shunt resistor does not track the de-Q over the res corners.
+     - medium
+     - Not built yet: the shunt copies the de-Q's geometry.
+     - None yet.
+   * - H4
+     - The margin goal left out the modes' own high-gain costs.
+     - medium
+     - Not built yet; the sleep switches sit in the bias block and add nothing to the tank.
+     - None yet.

@@ -390,3 +390,69 @@ Once the scripts checked their bench's time span, the start-up script
 refused every real run with "startup.dat starts at 1e-11, expected 0",
 because ngspice writes no point at t = 0 for a transient with uic. The
 script's first time is 1e-11 s by default, with a self-test of it.
+
+33. Wake-up held back by pg's slew
+==================================
+
+The first sleep switches kept MP0 at 80/4 µm and MPR at 816/4 µm. The bias
+block's wake bench (benches/blocks/wake_bias.sp, before its post script)
+woke in 0.84 µs at tt, and its waveforms showed pg still 0.47 V from its
+level 80 ns after en rose and 0.17 V after 180 ns, with vg waiting on it.
+MPR's 3264 µm² of gate is about 27 pF by its oxide capacitance, slewed by
+two 12.5 µA units. MP0 and MPR were halved in length and width
+(40/2 and 416/2 µm, the same ratio), which cuts pg's capacitance four
+times. The bias block then woke in 0.67 µs at tt and 0.81 to 0.82 µs at
+ss_cold and ss_hot, and the whole circuit in 0.72 µs at tt and 0.87 µs at
+ss_hot. What remains is the pair's gate filter, 21 kΩ against Cc.
+
+34. Enable node shorted to the test source
+==========================================
+
+The first benches named the enable node en. The two-tone source of the
+transient benches already drives a node of that name (the negative side's
+EMF), so every transient that included both ran with en on the source's
+sine, and the power bench read 3.33 mW. The benches' enable node is now
+named enable.
+
+35. Reference shunt in sleep
+============================
+
+The 1 MΩ beside the bench's reference added about 1.15 µA to it while
+running, and in sleep it would have drawn 1.8 µA from vdd through the
+pulled-down mirror, above the sleep limit on its own. It was taken out of
+every bench, and MPR gained two fingers (104 against 102) to keep the pair
+current within about 1% of the signed-off value: the power row at tt went
+from 13.40 mW to 13.24 mW.
+
+36. Tone amplitude between coarse steps
+=======================================
+
+The first wake script integrated the tone against a sine between the
+simulator's own points, about 50 ps apart in the bursts. The input tone,
+an ideal source, then read up to 1% apart between the wake run and the
+en-high run (0.085 dB), depending on where the steps fell. The script now
+fits a cosine, a sine and an offset to the samples of each burst by least
+squares, which is exact for a sine whatever the steps, and both runs'
+inputs agree within 0.01 dB, which the script checks.
+
+37. Wake bench too slow with a continuous tone
+==============================================
+
+With the tone on throughout, the wake run (1.3 µs of tone with the
+extracted core) took 7 min at tt, and the ten runs of the row would have
+added about 70 processor-minutes to CI. The tone now comes in 6 ns bursts
+every 40 ns, between which the simulator takes long steps, and a run takes
+about 2 min. At tt the bursts gave 0.72 µs. A continuous-tone run of the
+circuit before MPR's last two fingers gave 0.72 µs for the current and
+0.64 µs for the tone read every period.
+
+38. Sleep current rung by the trapezoidal rule
+==============================================
+
+With the trapezoidal rule the sleep bench's supply current alternated by
+about ±4 µA from step to step, from the capacitor currents, around a mean
+of tens of nA. The mean over 200 ns still read near the right value, but a
+split by block gave a remainder of −0.03 µA. The sleep bench now integrates
+with Gear's method, and the current is smooth. The remainder stays
+negative (−0.024 µA at tt, Section 5.1 of the datasheet), so it is not a
+numerical artefact, and where it flows was not traced.
