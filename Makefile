@@ -11,9 +11,10 @@ BLOCKS    := benches/blocks/blocks.toml
 SIGN_OFF_CORNERS := tt ss_cold ss_hot ff_cold ss_hot_rc_low
 CROSSING_CORNERS := ff_rc_high ff_hot_low_vdd ss_rc_low tt_cold tt_hot
 CROSSING_BENCHES := sp noise compression stability function startup
+SLEEP_CROSSING   := ff_hot_high_vdd
 HEADROOM_CORNERS := $(SIGN_OFF_CORNERS) $(CROSSING_CORNERS) sf_cold_low_vdd fs_cold_low_vdd
 
-.PHONY: all sim test signoff blocks headroom cmkick crossings gate-split model-sweep plots model-plot layout layout-png clean
+.PHONY: all sim test signoff blocks headroom cmkick crossings gate-split model-sweep plots model-plot wake-plot layout layout-png clean
 
 all: test sim
 
@@ -72,6 +73,9 @@ crossings: layout | build
 	done
 	@$(TCLSH) scripts/tabulate.tcl s21_db,s21_below_peak_db,s11_db,nf_db,k_min,mu_min,gain_change_db,function_db,startup_us \
 	    $(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)-$(c)/spec/values.csv))
+	@$(SIGNOFF) sim $(CROSSINGS) sleep --corner $(SLEEP_CROSSING) --out build/crossings/sleep-$(SLEEP_CROSSING) \
+	    > build/crossings-sleep.log 2>&1 || { cat build/crossings-sleep.log; exit 1; }
+	@$(TCLSH) scripts/tabulate.tcl sleep_ua,sleep_iref_ua build/crossings/sleep-$(SLEEP_CROSSING)/spec/values.csv
 
 # Every binding row with iref 10% below and above its 50 uA, at the worst
 # noise corner and at tt. Power has a limit at tt alone, so it runs there.
@@ -144,11 +148,35 @@ blocker-sweep: | build
 	      else print "absolute maximum input at " corner ": " highest " dBm" }' || { cat $$log; exit 1; }; \
 	done
 
+# ------------------------------------------------------------------------------
+# Large-signal records
+# ------------------------------------------------------------------------------
+
+# IIP3 and input P1dB at 2.45 GHz (code 1) at the sign-off corners, on the
+# core drawn in build/layout, with gain and supply current over the p1db
+# bench's levels at tt. The iip3 bench takes about 9 minutes a corner and
+# the p1db bench about 12.
+LARGE_CORNERS := $(SIGN_OFF_CORNERS)
+LARGE_DIR     ?= build/large/records
+
+.PHONY: large-signal
+large-signal: | build
+	@mkdir -p $(dir $(LARGE_DIR))
+	@$(SIGNOFF) sim $(CROSSINGS) iip3 p1db --corner $$(echo $(LARGE_CORNERS) | tr ' ' ,) -j 2 --out $(LARGE_DIR) \
+	  > $(LARGE_DIR).log 2>&1 || { cat $(LARGE_DIR).log; exit 1; }
+	@$(TCLSH) scripts/large_signal.tcl $(LARGE_DIR) $(LARGE_CORNERS) > $(LARGE_DIR).txt
+	@cat $(LARGE_DIR).txt
+
 plots: sim
 	$(TCLSH) doc/plots/plot.tcl sim build/sim doc
 
 model-plot:
 	$(TCLSH) doc/plots/plot.tcl model build/model doc
+
+# The wake bench at tt, code 0, on the drawn core
+wake-plot: layout | build
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --at code=0 --out build/wake-plot > build/wake-plot.log 2>&1 || (cat build/wake-plot.log; exit 1)
+	$(TCLSH) doc/plots/plot.tcl wake build/wake-plot doc
 
 # ------------------------------------------------------------------------------
 # Model records
@@ -156,15 +184,28 @@ model-plot:
 
 # Each run fits the model at its corner and sweeps every code from 2.2 to
 # 2.7 GHz; at tt every code's run also keeps the whole circuit beside it.
+# The bias block's wake bench then runs at the same corners, through the
+# block configuration with the crossings' corners added, and corners.tcl
+# writes model/corners/CORNER.svh from both. A corner whose wake bench
+# gives no t_wake_us gets a NaN T_WAKE in its file, and the target fails.
+MODEL_CORNERS := $(HEADROOM_CORNERS)
+
 model-sweep: layout | build
-	@rm -rf build/model && mkdir -p build/model
-	@for corner in $(HEADROOM_CORNERS); do \
+	@rm -rf build/model && mkdir -p build/model/wake
+	@for corner in $(MODEL_CORNERS); do \
 	  codes=0; if [ $$corner = tt ]; then codes=0,1,2,3; fi; \
-	  $(SIGNOFF) sim $(CROSSINGS) model --corner $$corner --at code=$$codes --out build/model/$$corner \
+	  $(SIGNOFF) sim $(CROSSINGS) model --corner $$corner --at code=$$codes -j 2 --out build/model/$$corner \
 	    > build/model/$$corner.log 2>&1 || { cat build/model/$$corner.log; exit 1; }; \
 	  grep "^model $$corner" build/model/$$corner.log; \
 	done
-	@$(TCLSH) model/records.tcl build/model $(HEADROOM_CORNERS) | tee build/model/records.txt
+	@$(TCLSH) model/records.tcl build/model $(MODEL_CORNERS) | tee build/model/records.txt
+	@$(TCLSH) model/corners.tcl config $(CROSSINGS) $(BLOCKS) build/model/wake.toml
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim build/model/wake.toml wake_bias --corner $$corner -j 1 --out build/model/wake/$$corner \
+	    > build/model/wake/$$corner.log 2>&1; \
+	  grep "^wake_bias $$corner" build/model/wake/$$corner.log || tail -1 build/model/wake/$$corner.log; \
+	done
+	@$(TCLSH) model/corners.tcl write build/model model/corners $(MODEL_CORNERS)
 
 # ------------------------------------------------------------------------------
 # Drawn core

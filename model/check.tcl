@@ -6,6 +6,7 @@ set model_folder [file dirname [file normalize [info script]]]
 set root         [file dirname $model_folder]
 source [file join $root scripts rf.tcl]
 source [file join $model_folder fit.tcl]
+source [file join $model_folder corners.tcl]
 
 namespace eval check {
     variable rs      100.0
@@ -395,18 +396,23 @@ rf::main check.tcl {
         dict set values Q_L_$c [dict get $tanks $c q]
         dict set values RP_$c  [dict get $tanks $c rp]
     }
-    set lines {}
     dict for {name value} $values {
         fit::finite $value $name
-        lappend lines [format "localparam real %-10s = %.9g;" $name $value]
     }
-    check::spit [file join $check::folder kazbandi_params.svh] "[join $lines \n]\n"
+    corners::write_parameters [file join $check::folder model_parameters.txt] $values
 
     # model sweep
+    # The wake-up time comes from the bias block's own bench, not from this
+    # one, so the sweep's corner file wakes the model at once.
+    set corner [rf::env SIGNOFF_CORNER]
+    set fit [file join $check::folder kazbandi_corner.svh]
+    check::spit $fit [corners::svh [file tail $fit] $corner \
+        [corners::read_parameters [file join $check::folder model_parameters.txt]] {} 0.0 \
+        [list "fitted by model/check.tcl at $corner for its own sweep, T_WAKE zero"]]
     set vvp [file join $check::folder model.vvp]
     set log [file join $check::folder model.log]
     set sweep [file join $check::folder model_sweep.txt]
-    exec iverilog -g2012 -Wall -I $check::folder -o $vvp \
+    exec iverilog -g2012 -Wall -o $vvp $fit \
         [file join $model_folder kazbandi_model.sv] [file join $model_folder kazbandi_model_tb.sv] >& $log
     exec vvp -n $vvp +out=$sweep >>& $log
     set model {}

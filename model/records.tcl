@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts rf.tcl]
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 # Sweep rows (code, frequency, S21, NF) of one corner's model run
 proc sweep_rows {runs corner} {
-    set path [file join $runs $corner spec model ${corner}_code_0.0 model_sweep.txt]
+    set path [file join [corners::model_folder $runs $corner] model_sweep.txt]
     if {![file isfile $path]} {
         error "model sweep $path is missing"
     }

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $::support::scripts rf.tcl]
 source [file join $::support::root model fit.tcl]
+source [file join $::support::root model corners.tcl]
 namespace import ::tcltest::test
 
 set pi [expr {acos(-1.0)}]
@@ -144,18 +145,16 @@ test noise-negative {a negative noise density is an error} -body {
 # Model equations
 # ------------------------------------------------------------------------------
 
-# Runs the Icarus model with the given parameters; returns its sweep rows
+# Runs the Icarus model with the given parameters through a corner file,
+# awake at once; returns its sweep rows
 proc model_rows {name values} {
     set folder [support::new_folder $name]
-    set lines {}
-    dict for {key value} $values {
-        lappend lines "localparam real $key = $value;"
-    }
-    set channel [open [file join $folder kazbandi_params.svh] w]
-    puts $channel [join $lines "\n"]
+    set corner [file join $folder kazbandi_corner.svh]
+    set channel [open $corner w]
+    puts -nonewline $channel [corners::svh kazbandi_corner.svh $name $values {} 0.0 {}]
     close $channel
     set model [file join $::support::root model]
-    exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] \
+    exec iverilog -g2012 -o [file join $folder model.vvp] $corner \
         [file join $model kazbandi_model.sv] [file join $model kazbandi_model_tb.sv] 2>@1
     exec vvp -n [file join $folder model.vvp] +out=[file join $folder sweep.txt]
     set rows {}
