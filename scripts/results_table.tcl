@@ -77,6 +77,17 @@ proc worst {row entries corner} {
     if {[llength $picked] == 0} {
         return ""
     }
+    # A row with both bounds shows the value farthest from their middle
+    if {[dict exists $row min] && [dict exists $row max]} {
+        set middle [expr {0.5 * ([dict get $row min] + [dict get $row max])}]
+        set farthest [lindex $picked 0]
+        foreach value $picked {
+            if {abs($value - $middle) > abs($farthest - $middle)} {
+                set farthest $value
+            }
+        }
+        return $farthest
+    }
     if {[dict exists $row min]} {
         return [rf::worst_of min $picked]
     }
@@ -112,7 +123,9 @@ rf::main results_table.tcl {
     foreach row $rows {
         set name [dict get $row name]
         set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
-        if {[dict exists $row min]} {
+        if {[dict exists $row min] && [dict exists $row max]} {
+            set limit "[dict get $row min] to [dict get $row max]$unit"
+        } elseif {[dict exists $row min]} {
             set limit "≥ [dict get $row min]$unit"
         } else {
             set limit "≤ [dict get $row max]$unit"
