@@ -155,7 +155,8 @@ blocker-sweep: | build
 # IIP3 and input P1dB at 2.45 GHz (code 1) at the sign-off corners, on the
 # core drawn in build/layout, with gain and supply current over the p1db
 # bench's levels at tt. The iip3 bench takes about 9 minutes a corner and
-# the p1db bench about 12.
+# the p1db bench about 13, near 70 minutes in all on two cores. The table
+# is printed even when a corner gave no figure, and the target then fails.
 LARGE_CORNERS := $(SIGN_OFF_CORNERS)
 LARGE_DIR     ?= build/large/records
 
@@ -163,9 +164,11 @@ LARGE_DIR     ?= build/large/records
 large-signal: | build
 	@mkdir -p $(dir $(LARGE_DIR))
 	@$(SIGNOFF) sim $(CROSSINGS) iip3 p1db --corner $$(echo $(LARGE_CORNERS) | tr ' ' ,) -j 2 --out $(LARGE_DIR) \
-	  > $(LARGE_DIR).log 2>&1 || { cat $(LARGE_DIR).log; exit 1; }
-	@$(TCLSH) scripts/large_signal.tcl $(LARGE_DIR) $(LARGE_CORNERS) > $(LARGE_DIR).txt
-	@cat $(LARGE_DIR).txt
+	  > $(LARGE_DIR).log 2>&1; simulated=$$?; \
+	$(TCLSH) scripts/large_signal.tcl $(LARGE_DIR) $(LARGE_CORNERS) > $(LARGE_DIR).txt; tabulated=$$?; \
+	cat $(LARGE_DIR).txt; \
+	if [ $$simulated -ne 0 ]; then echo "signoff sim failed, see $(LARGE_DIR).log"; fi; \
+	[ $$simulated -eq 0 ] && [ $$tabulated -eq 0 ]
 
 plots: sim
 	$(TCLSH) doc/plots/plot.tcl sim build/sim doc

@@ -99,6 +99,7 @@ Further targets run outside CI:
 | `make plots` | the datasheet curves in doc/ |
 | `make model-plot` | the model against the transistors at tt, from `make model-sweep` |
 | `make wake-plot` | the wake bench at tt, code 0, and its curve in doc/ |
+| `make large-signal` | IIP3 and input P1dB at 2.45 GHz at the sign-off corners, with gain and supply current against input level |
 
 ## 5. Layout of the repository
 
