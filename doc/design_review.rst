@@ -228,7 +228,7 @@ design, and the test or run that covers it with what that run showed.
      - The planted sleep fault could not fail its row.
      - medium
      - The mirror's pull-down left out as the sleep fault.
-     - sleep_reference_pulldown takes sleep_iref_ua to 63 µA at ss_cold (signoff sim of a patched copy), against 0.04 to 0.07 µA without it at the five corners; the faults check of the CI run names its result.
+     - sleep_reference_pulldown takes sleep_iref_ua to 63 µA at ss_cold (signoff sim of a patched copy), against 0.04 to 0.07 µA without it at the five corners; the faults check of the fresh-clone CI run on commit a8fba1f caught it at every corner.
    * - G1
      - The reference range was measured on the C core; the RC core reaches 10 dB of \|S21\| at about 44.5 µA at ss_hot_rc_low, and the worst corner keeps 0.92 dB at 50 µA.
      - high
