@@ -155,7 +155,7 @@ blocker-sweep: | build
 # IIP3 and input P1dB at 2.45 GHz (code 1) at the sign-off corners, on the
 # core drawn in build/layout, with gain and supply current over the p1db
 # bench's levels at tt. The iip3 bench takes about 9 minutes a corner and
-# the p1db bench about 13, near 70 minutes in all on two cores. The table
+# the p1db bench 10 to 13, 50 to 70 minutes in all on two cores. The table
 # is printed even when a corner gave no figure, and the target then fails.
 LARGE_CORNERS := $(SIGN_OFF_CORNERS)
 LARGE_DIR     ?= build/large/records
