@@ -2,9 +2,9 @@
 * kazbandi_bias.spice    Replica mirror bias for the pair and buffer
 * ------------------------------------------------------------------------------
 * The replica is one pair half at 1/9.67 width, cascoded on vcas, so its
-* middle node sits at vdd - Vgs3 like M1's drain. MPR feeds 20.4 reference
+* middle node sits at vdd - Vgs3 like M1's drain. MPR feeds 20.8 reference
 * units into y, and what the replica does not take flows through MPC into vg
-* against the two units of MNE. The loop settles with 18.4 units in the
+* against the two units of MNE. The loop settles with 18.8 units in the
 * replica, and the vg decoupling capacitors set its dominant pole.
 *
 * The replica has twelve fingers, not six, and the sink reference six units,
@@ -16,8 +16,9 @@
 * MPC holds the replica drain y one XRS drop below vdd. A diode sensor at
 * vdd - Vsg instead left M3R in triode at 1.62 V and -20 C.
 *
-* Standard pfet_01v8 needs about 1.2 V of Vsg here, so every pmos is
-* pfet_01v8_lvt.
+* Standard pfet_01v8 needs about 1.2 V of Vsg here, so every bias pmos is
+* pfet_01v8_lvt. The enable inverter and the sleep pull-ups, whose gates
+* swing the whole supply, are standard pfet_01v8.
 
 .subckt kazbandi_bias iref en vg vcas vbf vdd vss
 
