@@ -14,7 +14,9 @@ E10), and the plan of the sleep, wake-up and gain-step modes was reviewed
 once (findings F1 to F5). The core redrawn with its wiring resistance was
 reviewed by measuring beyond the sign-off set (findings G1 to G5), and the
 plan of its repairs once more (findings H1 to H4). G1 to G5 and H1 to H4
-are not repaired in this revision, and the table says so for each.
+are not repaired in this revision, and the table says so for each. The
+pin table was read against a run with the output port grounded (finding
+I1).
 
 A run is ``signoff run`` of signoff/kazbandi.toml and
 signoff/kazbandi_core.toml at the five sign-off corners with the extracted
@@ -233,7 +235,7 @@ design, and the test or run that covers it with what that run showed.
      - The reference range was measured on the C core; the RC core reaches 10 dB of \|S21\| at about 44.5 µA at ss_hot_rc_low, and the worst corner keeps 0.92 dB at 50 µA.
      - high
      - Not repaired yet. Margin goals of 11.5 dB and 4.0 dB at 50 µA, 10.5 dB and 4.3 dB at 45 µA on the RC core.
-     - The review's runs (RC core, ss_hot_rc_low, 45 and 50 µA). No run of this revision covers it; the datasheet states that the reference range predates the sleep switches.
+     - The review's runs (RC core, ss_hot_rc_low, 45 and 50 µA). The datasheet gives no range for this bias: signoff sim of the sp bench at ss_hot_rc_low with 42.1 µA on commit 4141b53 gives 9.59 dB.
    * - G2
      - blocker_margin_closed_v is −0.047 V at ff_cold, codes 1 to 3.
      - medium
@@ -274,3 +276,8 @@ design, and the test or run that covers it with what that run showed.
      - medium
      - Not built yet; the sleep switches sit in the bias block and add nothing to the tank.
      - None yet.
+   * - I1
+     - The pin table left out the outputs' DC level.
+     - medium
+     - Pin table and README: the port is floating or AC-coupled.
+     - Power deck copy at tt on 4141b53, 50 Ω from each pin to ground: 26.3 mA, not 7.35 mA.

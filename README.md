@@ -14,6 +14,8 @@ inp/inn ── Lg ── Cc ──┬── M1/M2 ── M3/M4 ───┘     
 iref, en ──► replica bias ──► vg, vcas, vbf      well estimate network on each p-well body
 ```
 
+The outputs outp and outn sit at the followers' DC level, so the 100 Ω port is floating or AC-coupled, and a DC path to ground from either pin overloads the buffer.
+
 The core (M1 to M4, R_SB, gate bias resistors, Cc, Cex, de-Q resistor, fixed MIM and the capacitor array) is drawn in Magic by layout/kazbandi_core.tcl, inside one deep n-well with a p-well island for each device. Lg, Ls and Lload are lumped models with a Q of 15 at 2.4 GHz outside the core, behind estimated routes, and the poly gate resistance of M1 and M2 is a stated estimate at the core's input ports. A real-number SystemVerilog model, model/kazbandi_model.sv, gives gain and noise figure against band code and frequency, with its parameters fitted at each corner from block runs. The datasheet, doc/datasheet.rst, gives the ports, sizes, the reasons for them and the model's equations.
 
 Kazbandi has no synthesised logic. The band code is two static pins. They drive the array switches through resistors and two static inverters drawn at transistor level in the array, which give each bit's bias level. The enable pin en is a static pin too, and its complement comes from one static inverter at transistor level in the bias block, which drives the sleep switches. There is no clock, state or sequence to synthesise, so no logic bench, reset test, flow run or logic fault applies.
