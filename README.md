@@ -76,7 +76,7 @@ The project needs these tools on the machine:
 | GNU make, patch | the targets below, the planted faults |
 | gnuplot | `make plots`, `make model-plot` and `make wake-plot` only |
 
-.ci/run installs the Debian packages (tcl, tcllib, make, patch, iverilog), checks that ngspice, Magic, signoff, Icarus and the kit are present, runs `make test`, draws the core with `make layout`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The machine's Icarus 13 comes ahead of Debian's 12 on the path, and the model and its tests run under both.
+.ci/run installs the Debian packages (tcl, tcllib, make, patch, iverilog), checks that PDK_ROOT is set and that ngspice, Magic, signoff, Icarus and the kit are present, runs `make test`, draws the core with `make layout`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. The machine's Icarus 13 comes ahead of Debian's 12 on the path, and the model and its tests run under both.
 
 ## 4. Use
 
