@@ -280,4 +280,4 @@ design, and the test or run that covers it with what that run showed.
      - The pin table left out the outputs' DC level.
      - medium
      - Pin table and README: the port is floating or AC-coupled.
-     - Power deck copy at tt on 4141b53, 50 Ω from each pin to ground: 26.3 mA, not 7.35 mA.
+     - A copy of the power deck at tt on 4141b53, 50 Ω from each pin to ground, run by hand and not committed: 26.3 mA, not 7.35 mA.
